@@ -1,0 +1,9 @@
+# output functions as verilog expressions over the input pins
+set function(hapra_mafa_1) {
+    CO {(A & B) | (A & CI) | (B & CI)}
+    S  {A ^ B ^ CI}
+}
+
+set function(hapra_maji_1) {
+    Y {~((A & B) | (A & C) | (B & C))}
+}

@@ -1,0 +1,51 @@
+# device table: name type drain gate source bulk W L (um)
+# carry stage of the mirror adder, CON = !maj(A, B, CI)
+set carry_stage {
+    MN0  sg13_lv_nmos n1  A   VSS VSS 0.70 0.13
+    MN1  sg13_lv_nmos n1  B   VSS VSS 0.70 0.13
+    MN2  sg13_lv_nmos CON CI  n1  VSS 0.70 0.13
+    MN3  sg13_lv_nmos CON B   n2  VSS 0.70 0.13
+    MN4  sg13_lv_nmos n2  A   VSS VSS 0.70 0.13
+    MP0  sg13_lv_pmos p1  A   VDD VDD 1.00 0.13
+    MP1  sg13_lv_pmos p1  B   VDD VDD 1.00 0.13
+    MP2  sg13_lv_pmos CON CI  p1  VDD 1.00 0.13
+    MP3  sg13_lv_pmos CON B   p2  VDD 1.00 0.13
+    MP4  sg13_lv_pmos p2  A   VDD VDD 1.00 0.13
+}
+
+# sum stage, SN = !S
+set sum_stage {
+    MN5  sg13_lv_nmos n3  A   VSS VSS 0.70 0.13
+    MN6  sg13_lv_nmos n3  B   VSS VSS 0.70 0.13
+    MN7  sg13_lv_nmos n3  CI  VSS VSS 0.70 0.13
+    MN8  sg13_lv_nmos SN  CON n3  VSS 0.70 0.13
+    MN9  sg13_lv_nmos SN  CI  n4  VSS 0.70 0.13
+    MN10 sg13_lv_nmos n4  B   n5  VSS 0.70 0.13
+    MN11 sg13_lv_nmos n5  A   VSS VSS 0.70 0.13
+    MP5  sg13_lv_pmos p3  A   VDD VDD 1.00 0.13
+    MP6  sg13_lv_pmos p3  B   VDD VDD 1.00 0.13
+    MP7  sg13_lv_pmos p3  CI  VDD VDD 1.00 0.13
+    MP8  sg13_lv_pmos SN  CON p3  VDD 1.00 0.13
+    MP9  sg13_lv_pmos SN  CI  p4  VDD 1.00 0.13
+    MP10 sg13_lv_pmos p4  B   p5  VDD 1.00 0.13
+    MP11 sg13_lv_pmos p5  A   VDD VDD 1.00 0.13
+}
+
+# output inverters
+set output_stage {
+    MN12 sg13_lv_nmos S   SN  VSS VSS 0.70 0.13
+    MP12 sg13_lv_pmos S   SN  VDD VDD 1.00 0.13
+    MN13 sg13_lv_nmos CO  CON VSS VSS 0.70 0.13
+    MP13 sg13_lv_pmos CO  CON VDD VDD 1.00 0.13
+}
+
+# ports in the kit's order: outputs, inputs, supplies
+set ports(hapra_mafa_1) {CO S A B CI VDD VSS}
+set inputs(hapra_mafa_1) {A B CI}
+set devices(hapra_mafa_1) [concat $carry_stage $sum_stage $output_stage]
+
+set ports(hapra_maji_1) {Y A B C VDD VSS}
+set inputs(hapra_maji_1) {A B C}
+set devices(hapra_maji_1) [string map {CON Y CI C} $carry_stage]
+
+set cells {hapra_mafa_1 hapra_maji_1}

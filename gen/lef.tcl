@@ -1,0 +1,54 @@
+#!/usr/bin/env tclsh
+# usage: tclsh gen/lef.tcl CELL [CELL ...]; reads build/mag/CELL.mag, writes build/lef/CELL.lef
+
+if {[llength $argv] == 0} {
+    puts stderr "usage: tclsh gen/lef.tcl CELL \[CELL ...\]"
+    exit 2
+}
+set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+set magdir [file normalize build/mag]
+set lefdir [file normalize build/lef]
+file mkdir $lefdir
+
+foreach cell $argv {
+    if {![file exists $magdir/$cell.mag]} {
+        puts stderr "gen/lef.tcl: no layout $magdir/$cell.mag"
+        exit 1
+    }
+    set raw $lefdir/$cell.magic.lef
+    set script $lefdir/$cell.tcl
+    set out [open $script w]
+    puts $out "cd $magdir"
+    puts $out "load $cell -silent"
+    puts $out "lef write $raw"
+    puts $out "quit -noprompt"
+    close $out
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script > $lefdir/$cell.magic.log 2>@1} message]} {
+        puts stderr "gen/lef.tcl: magic failed on $cell: $message"
+        exit 1
+    }
+    if {![file exists $raw]} {
+        puts stderr "gen/lef.tcl: magic wrote no LEF for $cell"
+        exit 1
+    }
+
+    # keep routing metal only: magic adds the gate poly of input nets to their pins
+    set in [open $raw]
+    set lines [split [read $in] \n]
+    close $in
+    set keep 1
+    set text [list "# written by gen/lef.tcl from build/mag/$cell.mag"]
+    foreach line $lines {
+        if {[regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
+            set keep [expr {$layer in {Metal1 Metal2 Via1}}]
+        } elseif {[regexp {^\s*(END|PORT|OBS|PIN)\M} $line]} {
+            set keep 1
+        }
+        if {$keep} { lappend text $line }
+    }
+    set out [open $lefdir/$cell.lef w]
+    puts -nonewline $out [join $text \n]
+    close $out
+    file delete $raw $script $lefdir/$cell.magic.log
+    puts "$lefdir/$cell.lef"
+}
