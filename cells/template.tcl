@@ -1,7 +1,7 @@
 # sg13g2 row template and the design rules the recipes rely on (um)
 set site 0.48
 set height 3.78
-set margin_right 0.14
+set margin 0.105
 
 array set rule {
     cont         0.16

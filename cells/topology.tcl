@@ -19,15 +19,15 @@ set sum_stage {
     MN6  sg13_lv_nmos n3  B   VSS VSS 0.70 0.13
     MN7  sg13_lv_nmos n3  CI  VSS VSS 0.70 0.13
     MN8  sg13_lv_nmos SN  CON n3  VSS 0.70 0.13
-    MN9  sg13_lv_nmos SN  CI  n4  VSS 0.70 0.13
-    MN10 sg13_lv_nmos n4  B   n5  VSS 0.70 0.13
+    MN9  sg13_lv_nmos SN  B   n4  VSS 0.70 0.13
+    MN10 sg13_lv_nmos n4  CI  n5  VSS 0.70 0.13
     MN11 sg13_lv_nmos n5  A   VSS VSS 0.70 0.13
     MP5  sg13_lv_pmos p3  A   VDD VDD 1.00 0.13
     MP6  sg13_lv_pmos p3  B   VDD VDD 1.00 0.13
     MP7  sg13_lv_pmos p3  CI  VDD VDD 1.00 0.13
     MP8  sg13_lv_pmos SN  CON p3  VDD 1.00 0.13
-    MP9  sg13_lv_pmos SN  CI  p4  VDD 1.00 0.13
-    MP10 sg13_lv_pmos p4  B   p5  VDD 1.00 0.13
+    MP9  sg13_lv_pmos SN  B   p4  VDD 1.00 0.13
+    MP10 sg13_lv_pmos p4  CI  p5  VDD 1.00 0.13
     MP11 sg13_lv_pmos p5  A   VDD VDD 1.00 0.13
 }
 

@@ -16,15 +16,15 @@ MN5 n3 A VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 MN6 n3 B VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 MN7 n3 CI VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 MN8 SN CON n3 VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
-MN9 SN CI n4 VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
-MN10 n4 B n5 VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MN9 SN B n4 VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
+MN10 n4 CI n5 VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 MN11 n5 A VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 MP5 p3 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP6 p3 B VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP7 p3 CI VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP8 SN CON p3 VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
-MP9 SN CI p4 VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
-MP10 p4 B p5 VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP9 SN B p4 VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
+MP10 p4 CI p5 VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MP11 p5 A VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1
 MN12 S SN VSS VSS sg13_lv_nmos m=1 w=700.00n l=130.00n ng=1
 MP12 S SN VDD VDD sg13_lv_pmos m=1 w=1.00u l=130.00n ng=1

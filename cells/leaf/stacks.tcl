@@ -1,0 +1,91 @@
+# leaf stacks, placed by hand: nodes and gates left to right, then their own wiring
+# node NAME NKIND PKIND (rail rail2 link via viat strip none)
+# gate NAME SIGNAL ROW ?PAD_OFFSET? ?m1 h|v|via|none?
+# rows: B on r1, CI (C) on r2, A on r3. A and B pads may then sit at the
+# uncontacted pitch, each pushed 0.085 um off the shared gap; CI beside B
+# needs 0.48 um between pad centres because r1 and r2 pads overlap in height
+
+# output inverter, drive 1: output strip, gate IN, supply
+set stack(inv_1) {
+    node out strip strip
+    gate g IN r3 0.115 m1 v
+    node supply rail2 rail2
+    end_segment
+}
+set wires(inv_1) {}
+
+# mirror carry stage, CON = !maj(A, B, CI); starts on the supply node of an inverter
+set stack(carry_1) {
+    node vss1 rail2 rail2
+    gate g2 B r1
+    node n1a link link
+    gate g3 A r3
+    node vss2 rail rail
+    gate g4 A r3 -0.085
+    node n2 none none
+    gate g5 B r1 0.085
+    node con via via
+    gate g6 CI r2 0.06
+    node n1b link link
+    end_segment
+}
+set wires(carry_1) {
+    shape poly [pad g3] [expr {$geometry(r3) - 0.15}] [pad g4] [expr {$geometry(r3) + 0.15}]
+    link n n1a n1b
+    link p n1a n1b
+    metal2 [x con] $geometry(nl_via) [x con] $geometry(pu_via)
+}
+
+# mirror sum stage, SN = !S, with SN at both ends and CON at the right; the
+# series chain is SN-B-n4-CI-n5-A-VSS, and its middle gate (CI) keeps its pad
+# clear of both neighbours because they jog aside around it
+set stack(sum_1) {
+    node sna via viat
+    gate g7 B r1 -0.225 jog {-0.14 1.41 2.07}
+    node n4 none none
+    gate g8 CI r2 -0.055
+    node n5 none none
+    gate g9 A r3 0.115 jog {0.03 1.41 2.07}
+    node vss3 rail rail
+    gate g10 CI r2 0.085
+    node n3a link link
+    gate g11 B r1 0.055
+    node vss4 rail rail
+    gate g12 A r3
+    node n3b link link
+    gate g13 CON r1 -0.115
+    space 0.02
+    node snb strip strip via nl_via
+    end_segment
+}
+set wires(sum_1) {
+    link n n3a n3b
+    link p n3a n3b
+    metal2 [x sna] $geometry(nl_via) [x sna] $geometry(pt_via)
+    metal2 [x sna] $geometry(nl_via) [x snb] $geometry(nl_via)
+
+    # landing for CON, which arrives in metal2 over the g12 column
+    via_stack [x g12] $geometry(r1) 0.145 0.105
+    shape metal1 [expr {[x g12] - 0.145}] [expr {$geometry(r1) - 0.105}] [expr {[pad g13] + 0.13}] [expr {$geometry(r1) + 0.105}]
+}
+
+# inverting majority alone: output strip Y, n1 and p1 joined in metal2
+set stack(majority_1) {
+    node vss1 rail rail
+    gate g1 B r1
+    node n1a via via
+    gate g2 A r3
+    node vss2 rail rail
+    gate g3 A r3
+    node n2 none none
+    space 0.20
+    gate g4 B r1 -0.085 m1 v
+    node y strip strip
+    gate g5 C r2 0.115 m1 v
+    node n1b via via
+    end_segment
+}
+set wires(majority_1) {
+    metal2 [x n1a] $geometry(nl_via) [x n1b] $geometry(nl_via)
+    metal2 [x n1a] $geometry(pu_via) [x n1b] $geometry(pu_via)
+}

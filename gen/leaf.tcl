@@ -1,0 +1,72 @@
+#!/usr/bin/env tclsh
+# usage: tclsh gen/leaf.tcl [LEAF ...]; paints cells/leaf/LEAF.mag from cells/leaf/stacks.tcl
+# the leaf keeps its columns, gate pads and width as properties for gen/cell.tcl
+
+set root [file dirname [file dirname [file normalize [info script]]]]
+source [file join $root cells/template.tcl]
+source [file join $root cells/leaf/stacks.tcl]
+
+set leaves $argv
+if {[llength $leaves] == 0} { set leaves [lsort [array names stack]] }
+set leafdir [file join $root cells leaf]
+
+foreach leaf $leaves {
+    if {![info exists stack($leaf)]} {
+        puts stderr "gen/leaf.tcl: no stack $leaf in cells/leaf/stacks.tcl"
+        exit 1
+    }
+    set child [interp create]
+    $child eval [list set root $root]
+    $child eval {
+        source [file join $root cells/template.tcl]
+        source [file join $root gen/paint.tcl]
+        source [file join $root cells/leaf/stacks.tcl]
+    }
+    $child eval [list set leaf $leaf]
+    if {[catch {
+        $child eval {
+            margin 0
+            eval $stack($leaf)
+            set width $segment_right
+            eval $wires($leaf)
+        }
+    } message]} {
+        puts stderr "gen/leaf.tcl: $leaf: $message"
+        exit 1
+    }
+    set commands [$child eval paint_commands]
+    set columns {}
+    foreach name [lsort [$child eval {array names column}]] {
+        lappend columns $name [format %.3f [$child eval [list set column($name)]]]
+    }
+    set pads {}
+    foreach name [lsort [$child eval {array names gates}]] {
+        lassign [$child eval [list set gates($name)]] signal row x
+        lappend pads $name $signal $row [format %.3f $x]
+    }
+    set width [format %.3f [$child eval {set width}]]
+    interp delete $child
+
+    # magic would paint over an existing leaf of that name
+    file delete [file join $leafdir $leaf.mag]
+    set script [file join $leafdir $leaf.paint.tcl]
+    set out [open $script w]
+    puts $out "drc off"
+    puts $out "snap internal"
+    puts $out "cd [list $leafdir]"
+    puts $out "load $leaf -silent"
+    foreach command $commands { puts $out $command }
+    puts $out "property hapra_columns [list $columns]"
+    puts $out "property hapra_pads [list $pads]"
+    puts $out "property hapra_width $width"
+    puts $out "save $leaf"
+    puts $out "quit -noprompt"
+    close $out
+    source [file join $root gen/paint.tcl]
+    if {[catch {run_magic $script [file join $leafdir $leaf.log]} message]} {
+        puts stderr "gen/leaf.tcl: $message"
+        exit 1
+    }
+    file delete $script [file join $leafdir $leaf.log]
+    puts "cells/leaf/$leaf.mag: width $width um"
+}
