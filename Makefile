@@ -1,0 +1,52 @@
+# hapra: exact and approximate mirror full-adder cells for IHP SG13G2
+
+export PDK := ihp-sg13g2
+SHELL := /bin/bash
+
+# variant and drive of every cell that has a recipe
+BUILT := mafa/1 maji/1
+CELLS := $(foreach item,$(BUILT),hapra_$(subst /,_,$(item)))
+VIEWS := cdl lef verilog
+
+.PHONY: all layout lef cdl verilog views leaves unit signoff test corners study
+
+all: layout lef cdl verilog
+	@echo "make: characterisation (Liberty) and routing are not built yet; see signoff/pending"
+
+layout:
+	@for item in $(BUILT); do tclsh gen/cell.tcl $${item%/*} $${item#*/} || exit 1; done
+
+lef: layout
+	tclsh gen/lef.tcl $(CELLS)
+
+cdl:
+	tclsh gen/cdl.tcl $(CELLS)
+
+verilog:
+	tclsh gen/verilog.tcl
+
+# small views for commit; CI never runs this
+views: all
+	mkdir -p $(addprefix views/,$(VIEWS))
+	cp build/cdl/*.cdl views/cdl/
+	cp build/lef/*.lef views/lef/
+	cp build/verilog/hapra.v views/verilog/
+
+# leaves are committed sources; run after editing cells/leaf/stacks.tcl
+leaves:
+	tclsh gen/leaf.tcl
+
+unit:
+	tclsh tests/run.tcl
+	mkdir -p build
+	tclsh check/switch.tcl > build/switch.txt && tail -n $(words $(CELLS)) build/switch.txt
+
+signoff:
+	signoff run signoff/hapra.toml
+
+test: unit all
+	tclsh check/pins.tcl $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
+	$(MAKE) --no-print-directory signoff
+
+corners study:
+	@echo "make $@: not built yet (the ff Liberty and the study come with later build steps)"; exit 1
