@@ -1,14 +1,25 @@
 #!/usr/bin/env tclsh
-# usage: tclsh gen/leaf.tcl [LEAF ...]; paints cells/leaf/LEAF.mag from cells/leaf/stacks.tcl
+# usage: tclsh gen/leaf.tcl [-out DIR] [LEAF ...]; paints DIR/LEAF.mag (default cells/leaf) from cells/leaf/stacks.tcl
 # the leaf keeps its columns, gate pads and width as properties for gen/cell.tcl
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells/template.tcl]
 source [file join $root cells/leaf/stacks.tcl]
 
+set leafdir [file join $root cells leaf]
+set shown cells/leaf
+if {[lindex $argv 0] eq "-out"} {
+    if {[llength $argv] < 2} {
+        puts stderr "usage: tclsh gen/leaf.tcl \[-out DIR\] \[LEAF ...\]"
+        exit 2
+    }
+    set shown [lindex $argv 1]
+    set leafdir [file normalize $shown]
+    file mkdir $leafdir
+    set argv [lrange $argv 2 end]
+}
 set leaves $argv
 if {[llength $leaves] == 0} { set leaves [lsort [array names stack]] }
-set leafdir [file join $root cells leaf]
 
 foreach leaf $leaves {
     if {![info exists stack($leaf)]} {
@@ -68,5 +79,5 @@ foreach leaf $leaves {
         exit 1
     }
     file delete $script [file join $leafdir $leaf.log]
-    puts "cells/leaf/$leaf.mag: width $width um"
+    puts "[file join $shown $leaf.mag]: width $width um"
 }

@@ -1,0 +1,117 @@
+Design review
+=============
+
+This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor) and the three cases of a second review of the plan (C1 to C3). For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
+
+Findings of the design review
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - R1
+     - serious
+     - The ihp-sg13g2 platform builds LIB_FILES without ADDITIONAL_LIBS, so OpenROAD times nothing through a hapra cell, and a shared footprint lets the resizer swap drives.
+     - Liberty through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, one footprint for each family, dont_touch on every adder instance of a study block.
+     - Build step 1d: a test of ``make print-LIB_FILES`` and a cell count of each routed block. Pending as review:R1.
+   * - R2
+     - serious
+     - The study's delay measured on the wrong edge of ci still lies within the 15% and 30% windows of its OpenSTA comparison.
+     - Rise and fall are compared apart, and the sign of fall less rise must agree.
+     - The study: a test that feeds the falling edge in place of the rising one must fail. Pending as study:second_sources.
+   * - R3
+     - serious
+     - The mean absolute error of rca16_ama2_k4 over 10,000 seeded pairs never equals the exact 1852/512.
+     - The exact value is checked over the 512 low-order cases, and the sample within four standard errors.
+     - Build steps 1b and 1d, unit tests of the error code. Pending as study:mean_absolute_error.
+   * - R4
+     - serious
+     - Characterising every side state on full grids needs over 200 core-minutes against a budget of 50.
+     - The slowest side state is chosen at the table's corners and alone swept, S and CO share a run, the grid loops in one ngspice process, and the print step stays at 20 ps or more.
+     - Build step 1c: ``make`` prints the characterisation time in core-minutes. Pending as review:R4.
+   * - R5
+     - serious
+     - The first CI plan took 64 to 72 minutes on 8 cores and up to 199 on 2.
+     - Only hapra_library and the CI study blocks are routed, Icarus runs on structural netlists, the CI study has 20 vectors at tt, and signoff runs beside the study.
+     - CI prints the time of ``make test`` and the cores it had. Routing, Icarus and the study are measured when they exist (build step 1d and the study), and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
+   * - R6
+     - serious
+     - With an empty HOME no .spiceinit is read and the kit's models fail to load. The kit's own .spiceinit finds the OSDI files through $PDK, which names another kit on these machines.
+     - Every run folder gets a .spiceinit that loads the four ihp-sg13g2 OSDI models by full path and sets num_threads=1. The Makefile and .ci/run export PDK=ihp-sg13g2.
+     - CI runs ``make test`` with an empty HOME, and signoff's logic check simulates both built cells at tt and ss there. The project's own ngspice runs start with the characteriser in build step 1c. Pending as review:R6.
+   * - R7
+     - serious
+     - A fault that patches a source is not caught unless its build remakes what signoff reads, and a build that fails counts as a crash.
+     - Each layout fault's build remakes only the patched cell, with relative paths, into the paths signoff reads.
+     - The faults check of ``signoff run``: the cut carry node of hapra_mafa_1 (tests/faults/mafa_carry_cut.patch, built by ``tclsh gen/cell.tcl mafa 1``) fails lvs in CI. The other two planted faults come with their cells and views (pending as fault:ama4_1_a_ci_swap and fault:ama2_1_liberty_delay_halved).
+   * - R8
+     - serious
+     - A committed ff Liberty that CI does not build breaks the rebuilt check, and a writer that writes the committed path compares a file with itself.
+     - Every writer writes under build/, ``make views`` copies into views/, hapra.toml's [[rebuilt]] names the tt and ss Liberty, and hapra_corners.toml has its own for ff.
+     - The rebuilt check of ``signoff run`` compares views/cdl, views/lef and views/verilog with build/ in CI. The Liberty entries come with build step 1c and ``make corners``. Pending as review:R8.
+   * - M1
+     - minor
+     - A pending row for the missing sg13g2_fa_1 either stops signoff or can never be removed.
+     - The README records that the kit has no sg13g2_fa_1 and that the baseline is a full adder of kit gates.
+     - The README, section Baseline. No pending row.
+   * - M2
+     - minor
+     - A drive-2 table that stops at 300 fF is extrapolated in a block, where the kit's drive-2 loads reach 600 fF.
+     - Drive-2 tables use the kit's drive-2 load index.
+     - Build step 3, with the drive-2 cells. Pending as review:M2.
+   * - M3
+     - minor
+     - C V^2 summed over every switched net counts falling nets that draw nothing from VDD.
+     - Only rising nets are counted, and 10 fF probes on a rising and a falling net check the sense.
+     - The study. Pending as study:second_sources.
+   * - M4
+     - minor
+     - Area in sites and energy times delay squared have no second source.
+     - Sites from the LEF SIZE, and the product from one mean pair by hand.
+     - The study. Pending as study:area and study:energy_delay_squared.
+   * - M5
+     - minor
+     - With unpaired vectors the standard error of the mean delay is larger than the effect of k = 4.
+     - One seeded vector set for every block, paired differences with their standard error, figures from ``make study`` only.
+     - The study. Pending as study:statistics.
+   * - M6
+     - minor
+     - ngspice takes two threads by default.
+     - num_threads=1 in every run's init and in signoff's [spice] init.
+     - signoff/hapra.toml sets it in [spice] init, which the logic check uses in CI. The characteriser's run folders come with build step 1c. Pending as review:M6.
+
+Cases of the second review
+--------------------------
+
+None of the parts that the cases name is built yet. C1 was shown with the planned netlist in ngspice, and C2 and C3 were checked against the plan by reading. Each holds for the plan, so its rule is written into the part's entry on signoff/pending and will be checked when the part is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - rule for the part
+     - covered by
+   * - C1
+     - serious
+     - hapra_ama2_1 as planned (14 transistors) drives S from the CO pin, so S switches only after CO and its delay grows with the CO load, which the S tables do not index. hapra_ama2_2 and hapra_ama3_1 share the fault.
+     - S is driven from CON through its own two inverters, so that no output pin feeds another. The planned counts rise by two transistors each (16 for hapra_ama2_1, 13 for hapra_ama3_1, 20 for hapra_ama2_2), and the cell report lists the difference from the papers.
+     - Shown by ``tclsh doc/probes/run.tcl doc/probes/c1_ama2_s_from_co.sp`` (the planned netlist with hapra's device sizes, tt, 6 fF on S): after A rises, S falls 132 ps later with 1 fF on CO and 1231 ps later with 300 fF. Not built yet. The same probe on each cell as built must show an S delay that does not move with the CO load (build steps 1b to 3). Pending as cell:hapra_ama2_1, cell:hapra_ama3_1 and cell:hapra_ama2_2.
+   * - C2
+     - serious
+     - A vector whose outputs pulse and return (rca16_exact from 0x8000 + 0 to 0x7FFF + 1) changes no output, so the study drops it, although it is among the slowest. A last-settling bit that returns is ignored, and the energy integral stops at the 50% crossing.
+     - Delay is taken to the last 50% crossing of any output, pulses included. Energy is integrated over one fixed window, the same for every block, until every node settles, and every vector counts in the energy statistics.
+     - Not built yet. The study's metric tests include that vector. Pending as study:delay and study:energy.
+   * - C3
+     - serious
+     - hapra_ff.lib is committed but neither ``make`` nor CI rebuilds it, so after a layout change it can describe the old layout while CI passes and the pending list is empty.
+     - A release needs SIGNOFF PASS from ``make corners`` on the release commit, and a pending row stands whenever the extracted netlists differ from those the ff Liberty was made from.
+     - Not built yet. Pending as lib:ff.
