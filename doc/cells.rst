@@ -65,6 +65,8 @@ Nets that must cross the input rows are taken in Metal2, which the LEF lists as 
 
 Every signal pin covers at least one crossing of the block's 0.48 um by 0.42 um tracks, some through a short Metal1 tab. check/pins.tcl confirms this on the LEF in ``make test``.
 
+The pSD bands are given to Magic as the cell property MASKHINTS_PSD, in microns. Magic 8.3.629 applies them when gen/cell.tcl writes the GDS, but saves the property empty in build/mag, so a GDS written later from a reloaded .mag lacks the bands. The GDS must therefore come from gen/cell.tcl.
+
 Width of hapra_mafa_1
 ---------------------
 
