@@ -104,7 +104,7 @@ None of the parts that the cases name is built yet. C1 was shown with the planne
      - serious
      - hapra_ama2_1 as planned (14 transistors) drives S from the CO pin, so S switches only after CO and its delay grows with the CO load, which the S tables do not index. hapra_ama2_2 and hapra_ama3_1 share the fault.
      - S is driven from CON through its own two inverters, so that no output pin feeds another. The planned counts rise by two transistors each (16 for hapra_ama2_1, 13 for hapra_ama3_1, 20 for hapra_ama2_2), and the cell report lists the difference from the papers.
-     - Shown by ``tclsh doc/probes/run.tcl doc/probes/c1_ama2_s_from_co.sp`` (the planned netlist with hapra's device sizes, tt, 6 fF on S): after A rises, S falls 132 ps later with 1 fF on CO and 1231 ps later with 300 fF. Not built yet. The same probe on each cell as built must show an S delay that does not move with the CO load (build steps 1b to 3). Pending as cell:hapra_ama2_1, cell:hapra_ama3_1 and cell:hapra_ama2_2.
+     - Shown by ``tclsh doc/probes/run.tcl doc/probes/c1_ama2_s_from_co.sp`` (the planned netlist with hapra's device sizes, tt, 6 fF on S): after A rises, S falls 132 ps later with 1 fF on CO and 1231 ps later with 300 fF, and CO rises 92 and 1021 ps later. By hand, 300 fF charged to half of VDD by the 173 uA that the 1.00 um pmos gives there (``doc/probes/pmos_current.sp``, an ngspice operating point) takes 1.04 ns, against the simulated 0.93 ns increase of the CO delay. Not built yet. The same probe on each cell as built must show an S delay that does not move with the CO load (build steps 1b to 3). Pending as cell:hapra_ama2_1, cell:hapra_ama3_1 and cell:hapra_ama2_2.
    * - C2
      - serious
      - A vector whose outputs pulse and return (rca16_exact from 0x8000 + 0 to 0x7FFF + 1) changes no output, so the study drops it, although it is among the slowest. A last-settling bit that returns is ignored, and the energy integral stops at the 50% crossing.
