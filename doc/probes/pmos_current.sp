@@ -6,7 +6,7 @@ vg g 0 0
 vd d 0 0.6
 .control
 op
-let idsat = -i(vd)
+let idsat = abs(i(vd))
 print idsat
 .endc
 .end
