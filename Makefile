@@ -39,7 +39,7 @@ leaves:
 unit:
 	tclsh tests/run.tcl
 	mkdir -p build
-	tclsh check/switch.tcl > build/switch.txt && tail -n $(words $(CELLS)) build/switch.txt
+	tclsh check/switch.tcl > build/switch.txt; status=$$?; grep -E '^hapra_[a-z0-9_]+: ' build/switch.txt; exit $$status
 
 signoff:
 	signoff run signoff/hapra.toml
