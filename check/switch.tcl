@@ -241,7 +241,32 @@ proc switchlevel::evaluate {rows vector} {
     foreach net $pending {
         dict set values $net x
     }
+
+    # a path between the rails that passes no stage output
+    if {![llength $errors] && [shorted $rows $values]} {
+        lappend errors "VDD shorted to VSS"
+    }
     return [list $values $errors]
+}
+
+proc switchlevel::shorted {rows values} {
+    set reached {VDD}
+    set grown 1
+    while {$grown} {
+        set grown 0
+        foreach row $rows {
+            lassign $row name type drain gate source
+            set on [expr {$type eq "sg13_lv_nmos" ? 1 : 0}]
+            if {[dict get $values $gate] ne $on} continue
+            foreach {from to} [list $drain $source $source $drain] {
+                if {$from in $reached && $to ni $reached} {
+                    lappend reached $to
+                    set grown 1
+                }
+            }
+        }
+    }
+    expr {"VSS" in $reached}
 }
 
 proc switchlevel::vectors {inputs} {

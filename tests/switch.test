@@ -39,6 +39,14 @@ test switch-2.2 {parallel pull-down on another input fights the pull-up} -body {
     case maji_short
 } -result {1 {{hapra_maji_1 vector A=1 B=0 C=0: Y fighting} {hapra_maji_1: FAIL, 1 error}}}
 
+test switch-2.3 {a device from p1 to n1 makes p1 a fighting stage} -body {
+    case maji_rail_short
+} -result {1 {{hapra_maji_1 vector A=1 B=0 C=0: p1 fighting} {hapra_maji_1 vector A=1 B=0 C=1: p1 fighting} {hapra_maji_1: FAIL, 2 errors}}}
+
+test switch-2.4 {a device straight across the rails shorts them on every vector with A high} -body {
+    case maji_rail_direct
+} -result {1 {{hapra_maji_1 vector A=1 B=0 C=0: VDD shorted to VSS} {hapra_maji_1 vector A=1 B=0 C=1: VDD shorted to VSS} {hapra_maji_1 vector A=1 B=1 C=0: VDD shorted to VSS} {hapra_maji_1 vector A=1 B=1 C=1: VDD shorted to VSS} {hapra_maji_1: FAIL, 4 errors}}}
+
 test switch-2.3 {undriven gate net} -body {
     lassign [case maji_undriven_gate] code lines
     list $code [lindex $lines 0] [lindex $lines end]
