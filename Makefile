@@ -46,6 +46,7 @@ signoff:
 
 test: unit all
 	tclsh check/pins.tcl $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
+	iverilog -o build/verilog/hapra.vvp build/verilog/hapra.v
 	$(MAKE) --no-print-directory signoff
 
 corners study:

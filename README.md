@@ -28,10 +28,10 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 | Magic 8.3 with the kit's tech file | layout, GDS and LEF |
 | KLayout and the kit's DRC deck | run by signoff |
 | ngspice 45 | run by signoff, and later by the characteriser |
-| Icarus Verilog | compile check of the Verilog models |
+| Icarus Verilog | compile check of the Verilog models in `make test` |
 | tclsh 8.6 with tcltest | generators, project checks and their tests |
 
-The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=ihp-sg13g2, because the machine's default PDK is another kit. .ci/run installs make, patch, rsync, tcl8.6 and tcllib from Debian where they are missing. signoff, Magic, KLayout, ngspice and Icarus are not served by a package registry. They are taken from the machine, and .ci/run fails when one is missing.
+The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=ihp-sg13g2, because the machine's default PDK is another kit. .ci/run installs make, patch (which signoff needs to plant faults) and tcl8.6 from Debian where they are missing. signoff, Magic 8.3, KLayout, ngspice 45 and Icarus Verilog 13 are taken from the machine, and .ci/run fails when one is missing. Debian serves no signoff and no Magic, and its ngspice (44) and Icarus (12) are older than the versions the project was run with.
 
 ## Layout of the repository
 
