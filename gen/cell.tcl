@@ -118,7 +118,8 @@ if {[llength $ordered] != [llength $labels]} {
 # magic script: leaves and wiring in a parts cell, flattened into the cell
 file mkdir [file join $outdir mag] [file join $outdir gds]
 set magdir [file normalize [file join $outdir mag]]
-file delete [file join $magdir $cell.mag] [file join $magdir ${cell}_parts.mag]
+set gds [file normalize [file join $outdir gds $cell.gds]]
+file delete [file join $magdir $cell.mag] [file join $magdir ${cell}_parts.mag] $gds
 set script [file join $magdir $cell.tcl]
 set out [open $script w]
 puts $out "drc off"
@@ -160,13 +161,19 @@ puts $out "property LEFsymmetry \"X Y\""
 puts $out [format "property MASKHINTS_PSD \"-0.07 -0.18 %.3f 0.18 -0.07 1.76 %.3f 3.60\"" [expr {$cell_width + 0.07}] [expr {$cell_width + 0.07}]]
 puts $out "cd [list $magdir]"
 puts $out "save $cell"
-puts $out "gds write [list [file normalize [file join $outdir gds $cell.gds]]]"
+puts $out "gds write [list $gds]"
 puts $out "quit -noprompt"
 close $out
 
 if {[catch {run_magic $script [file join $magdir $cell.log]} message]} {
     puts stderr "gen/cell.tcl: $message"
     exit 1
+}
+foreach file [list [file join $magdir $cell.mag] $gds] {
+    if {![file exists $file]} {
+        puts stderr "gen/cell.tcl: magic wrote no $file (see [file join $magdir $cell.log])"
+        exit 1
+    }
 }
 puts "$cell: $sites sites, [format %.2f $cell_width] um"
 if {[info exists env(HAPRA_DEBUG)]} {

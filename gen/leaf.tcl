@@ -78,6 +78,10 @@ foreach leaf $leaves {
         puts stderr "gen/leaf.tcl: $message"
         exit 1
     }
+    if {![file exists [file join $leafdir $leaf.mag]]} {
+        puts stderr "gen/leaf.tcl: magic wrote no [file join $shown $leaf.mag] (see [file join $shown $leaf.log])"
+        exit 1
+    }
     file delete $script [file join $leafdir $leaf.log]
     puts "[file join $shown $leaf.mag]: width $width um"
 }

@@ -23,7 +23,8 @@ foreach cell $argv {
     puts $out "lef write $raw"
     puts $out "quit -noprompt"
     close $out
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script > $lefdir/$cell.magic.log 2>@1} message]} {
+    file delete $raw
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $lefdir/$cell.magic.log 2>@1} message]} {
         puts stderr "gen/lef.tcl: magic failed on $cell: $message"
         exit 1
     }

@@ -274,7 +274,8 @@ proc paint_commands {} {
 
 proc run_magic {script log} {
     set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script > $log 2>@1} message]} {
+    # no standard input, so that a failed script ends magic instead of leaving it at its prompt
+    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1} message]} {
         error "magic failed on $script (see $log): $message"
     }
 }
