@@ -285,7 +285,7 @@ proc run_magic {script log} {
     close $in
     foreach pattern {{couldn't be read} {Error parsing}} {
         if {[string first $pattern $text] >= 0} {
-            error "magic reported "$pattern" on $script (see $log)"
+            error "magic reported {$pattern} on $script (see $log)"
         }
     }
 }
