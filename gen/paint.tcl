@@ -142,31 +142,36 @@ proc gate {name signal row {dx 0.0} args} {
     set last gate
 }
 
+# a contact cut with its bottom edge at y
+proc cut {layer center y} {
+    set c [expr {$::rule(cont)/2.0}]
+    shape $layer [expr {$center - $c}] $y [expr {$center + $c}] [expr {$y + 2*$c}]
+}
+
+# a contact at y on a link row, with its metal1 endcaps along the row
+proc link_cut {layer center y} {
+    set c [expr {$::rule(cont)/2.0}]
+    cut $layer $center $y
+    shape metal1 [expr {$center - $c - 0.05}] $y [expr {$center + $c + 0.05}] [expr {$y + 2*$c}]
+}
+
 proc contact_n {kind center} {
     global geometry
     set c [expr {$::rule(cont)/2.0}]
-    set x1 [expr {$center - $c}]
-    set x2 [expr {$center + $c}]
     switch -- $kind {
         rail - rail2 {
-            foreach y $geometry(n_${kind}_conts) { shape ndiffc $x1 $y $x2 [expr {$y + 2*$c}] }
+            foreach y $geometry(n_${kind}_conts) { cut ndiffc $center $y }
             # the top contact takes its endcaps sideways, to keep the stub clear of the r1 row
             set top [expr {[lindex $geometry(n_${kind}_conts) end] + 2*$c}]
-            shape metal1 $x1 -0.22 $x2 $top
-            shape metal1 [expr {$x1 - 0.05}] [expr {$top - 2*$c}] [expr {$x2 + 0.05}] $top
+            shape metal1 [expr {$center - $c}] -0.22 [expr {$center + $c}] $top
+            shape metal1 [expr {$center - $c - 0.05}] [expr {$top - 2*$c}] [expr {$center + $c + 0.05}] $top
         }
-        link {
-            shape ndiffc $x1 $geometry(nt) $x2 [expr {$geometry(nt) + 2*$c}]
-            shape metal1 [expr {$x1 - 0.05}] $geometry(nt) [expr {$x2 + 0.05}] [expr {$geometry(nt) + 2*$c}]
-        }
+        link { link_cut ndiffc $center $geometry(nt) }
         via {
-            set y [lindex $geometry(n_rail_conts) 0]
-            shape ndiffc $x1 $y $x2 [expr {$y + 2*$c}]
+            cut ndiffc $center [lindex $geometry(n_rail_conts) 0]
             via_stack $center $geometry(nl_via) 0.16 0.15
         }
-        strip {
-            foreach y $geometry(n_strip_conts) { shape ndiffc $x1 $y $x2 [expr {$y + 2*$c}] }
-        }
+        strip { foreach y $geometry(n_strip_conts) { cut ndiffc $center $y } }
         none {}
         default { error "unknown contact kind $kind" }
     }
@@ -175,29 +180,21 @@ proc contact_n {kind center} {
 proc contact_p {kind center} {
     global geometry
     set c [expr {$::rule(cont)/2.0}]
-    set x1 [expr {$center - $c}]
-    set x2 [expr {$center + $c}]
     switch -- $kind {
         rail - rail2 {
-            foreach y $geometry(p_${kind}_conts) { shape pdiffc $x1 $y $x2 [expr {$y + 2*$c}] }
-            shape metal1 $x1 [expr {[lindex $geometry(p_${kind}_conts) 0] - 0.05}] $x2 4.00
+            foreach y $geometry(p_${kind}_conts) { cut pdiffc $center $y }
+            shape metal1 [expr {$center - $c}] [expr {[lindex $geometry(p_${kind}_conts) 0] - 0.05}] [expr {$center + $c}] 4.00
         }
-        link {
-            shape pdiffc $x1 $geometry(pt) $x2 [expr {$geometry(pt) + 2*$c}]
-            shape metal1 [expr {$x1 - 0.05}] $geometry(pt) [expr {$x2 + 0.05}] [expr {$geometry(pt) + 2*$c}]
-        }
+        link { link_cut pdiffc $center $geometry(pt) }
         via {
-            set y [lindex $geometry(p_rail_conts) end]
-            shape pdiffc $x1 $y $x2 [expr {$y + 2*$c}]
+            cut pdiffc $center [lindex $geometry(p_rail_conts) end]
             via_stack $center $geometry(pu_via) 0.16 0.15
         }
         viat {
-            shape pdiffc $x1 $geometry(pt) $x2 [expr {$geometry(pt) + 2*$c}]
+            cut pdiffc $center $geometry(pt)
             via_stack $center $geometry(pt_via) 0.16 0.145
         }
-        strip {
-            foreach y $geometry(p_strip_conts) { shape pdiffc $x1 $y $x2 [expr {$y + 2*$c}] }
-        }
+        strip { foreach y $geometry(p_strip_conts) { cut pdiffc $center $y } }
         none {}
         default { error "unknown contact kind $kind" }
     }
