@@ -32,8 +32,8 @@ set wiring(mafa,1) {
     lassign $geometry(r3_line) bottom top
     shape metal1 [expr {[x sum_1.snb] - 0.08}] $bottom [expr {[pad sinv.g] + 0.08}] $top
 
-    pin CO metal1 {*}[strip_box coinv.out]
-    pin S metal1 {*}[strip_box sinv.out]
+    pin CO metal1 {*}[strip_box [x coinv.out]]
+    pin S metal1 {*}[strip_box [x sinv.out]]
 }
 
 set recipe(maji,1) {
@@ -50,5 +50,5 @@ set wiring(maji,1) {
     shape metal1 [pad majority_1.g5] 1.60 2.96 1.76
     shape metal1 [x majority_1.y] 2.44 2.48 2.60
     pin C metal1 [expr {[pad majority_1.g5] - 0.08}] 1.45 [expr {[pad majority_1.g5] + 0.08}] 2.03
-    pin Y metal1 {*}[strip_box majority_1.y]
+    pin Y metal1 {*}[strip_box [x majority_1.y]]
 }

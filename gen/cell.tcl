@@ -76,14 +76,6 @@ proc x_local {name local} {
     return [dict get $columns $local]
 }
 
-# metal1 of an output strip
-proc strip_box {name} {
-    global geometry
-    set c [expr {$::rule(cont)/2.0}]
-    return [list [expr {[x $name] - $c}] [expr {[lindex $geometry(n_strip_conts) 0] - 0.05}] \
-        [expr {[x $name] + $c}] [expr {[lindex $geometry(p_strip_conts) end] + 2*$c + 0.05}]]
-}
-
 # place the leaves, size the cell, then wire it
 if {[catch {eval $recipe($variant,$drive)} message]} {
     puts stderr "gen/cell.tcl: $cell: $message"

@@ -5,6 +5,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root cells/template.tcl]
 source [file join $root cells/leaf/stacks.tcl]
+source [file join $root gen/magic.tcl]
 
 set leafdir [file join $root cells leaf]
 set shown cells/leaf
@@ -73,7 +74,6 @@ foreach leaf $leaves {
     puts $out "save $leaf"
     puts $out "quit -noprompt"
     close $out
-    source [file join $root gen/paint.tcl]
     if {[catch {run_magic $script [file join $leafdir $leaf.log]} message]} {
         puts stderr "gen/leaf.tcl: $message"
         exit 1

@@ -5,7 +5,7 @@ if {[llength $argv] == 0} {
     puts stderr "usage: tclsh gen/lef.tcl CELL \[CELL ...\]"
     exit 2
 }
-set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+source [file join [file dirname [info script]] magic.tcl]
 set magdir [file normalize build/mag]
 set lefdir [file normalize build/lef]
 file mkdir $lefdir
@@ -24,8 +24,8 @@ foreach cell $argv {
     puts $out "quit -noprompt"
     close $out
     file delete $raw
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $lefdir/$cell.magic.log 2>@1} message]} {
-        puts stderr "gen/lef.tcl: magic failed on $cell: $message"
+    if {[catch {run_magic $script $lefdir/$cell.magic.log} message]} {
+        puts stderr "gen/lef.tcl: $cell: $message"
         exit 1
     }
     if {![file exists $raw]} {

@@ -1,5 +1,7 @@
 # painting library shared by gen/leaf.tcl and gen/cell.tcl; coordinates in um
 
+source [file join [file dirname [info script]] magic.tcl]
+
 set shapes {}
 set labels {}
 array set column {}
@@ -202,11 +204,15 @@ proc contact_p {kind center} {
 
 # output strip from the lowest n contact to the highest p contact
 proc strip {center nkind pkind} {
+    shape metal1 {*}[strip_box $center $nkind $pkind]
+}
+
+proc strip_box {center {nkind strip} {pkind strip}} {
     global geometry
     set c [expr {$::rule(cont)/2.0}]
     set bottom [expr {$nkind eq "strip" ? [lindex $geometry(n_strip_conts) 0] - 0.05 : $geometry(nl_via) - 0.15}]
     set top [expr {$pkind eq "strip" ? [lindex $geometry(p_strip_conts) end] + 2*$c + 0.05 : $geometry(pt) + 2*$c}]
-    shape metal1 [expr {$center - $c}] $bottom [expr {$center + $c}] $top
+    return [list [expr {$center - $c}] $bottom [expr {$center + $c}] $top]
 }
 
 # via1 with metal1 and metal2 around it; half sizes of the metal1 pad
@@ -267,22 +273,4 @@ proc paint_commands {} {
         }
     }
     return $commands
-}
-
-proc run_magic {script log} {
-    set rc [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
-    # no standard input, so that a failed script ends magic instead of leaving it at its prompt
-    if {[catch {exec magic -dnull -noconsole -rcfile $rc $script < /dev/null > $log 2>@1} message]} {
-        error "magic failed on $script (see $log): $message"
-    }
-
-    # magic goes on past a subcell it cannot read and stops a script at its first error, both with status 0
-    set in [open $log]
-    set text [read $in]
-    close $in
-    foreach pattern {{couldn't be read} {Error parsing}} {
-        if {[string first $pattern $text] >= 0} {
-            error "magic reported {$pattern} on $script (see $log)"
-        }
-    }
 }
