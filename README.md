@@ -42,7 +42,7 @@ The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=i
 | cells/template.tcl | row template and the design rules the generator relies on |
 | cells/leaf/stacks.tcl, cells/leaf/*.mag | hand-placed leaf stacks and the Magic layouts painted from them |
 | cells/floorplan.tcl | recipe of each variant and drive: leaves, flips and wiring |
-| gen/ | writers of the layout (cell.tcl, leaf.tcl, paint.tcl), LEF, CDL and Verilog |
+| gen/ | writers of the layout (cell.tcl, leaf.tcl, paint.tcl, magic.tcl), LEF, CDL and Verilog |
 | check/ | switch-level check of the topology table, pin check of the LEF |
 | views/ | committed CDL, LEF and Verilog |
 | signoff/ | signoff configuration, locked limits and the pending list |
