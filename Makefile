@@ -8,7 +8,7 @@ BUILT := mafa/1 maji/1
 CELLS := $(foreach item,$(BUILT),hapra_$(subst /,_,$(item)))
 VIEWS := cdl lef verilog
 
-.PHONY: all layout lef cdl verilog views leaves unit signoff test corners study
+.PHONY: all layout lef cdl verilog views leaves unit access signoff test corners study
 
 all: layout lef cdl verilog
 	@echo "make: characterisation (Liberty) and routing are not built yet; see signoff/pending"
@@ -41,11 +41,14 @@ unit:
 	mkdir -p build
 	tclsh check/switch.tcl > build/switch.txt; status=$$?; grep -E '^hapra_[a-z0-9_]+: ' build/switch.txt; exit $$status
 
+# every built cell in 224 placements on the platform's tracks, judged by OpenROAD's pin_access
+access: lef
+	tclsh check/access.tcl $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
+
 signoff:
 	signoff run signoff/hapra.toml
 
-test: unit all
-	tclsh check/pins.tcl $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
+test: unit all access
 	iverilog -o build/verilog/hapra.vvp build/verilog/hapra.v
 	$(MAKE) --no-print-directory signoff
 

@@ -13,14 +13,22 @@ set recipe(mafa,1) {
 }
 
 set wiring(mafa,1) {
+    set space $rule(metal1_space)
     pin A metal1 {*}[line r3 A]
     pin B metal1 {*}[line r1 B]
-    pin CI metal1 {*}[line r2 CI]
 
-    # tabs that put each pin over a crossing of the 0.48 by 0.42 um tracks
-    shape metal1 1.36 [lindex $geometry(r1_line) 1] 1.52 1.76
-    shape metal1 [x coinv.out] 2.86 0.50 3.02
-    shape metal1 [expr {[x sinv.out] - 0.235}] 1.60 [x sinv.out] 1.76
+    # CI bar at the left end of the channel: under the CON via, before the B row starts
+    set ci_left [expr {[x coinv.out] + $rule(cont)/2 + $space}]
+    set ci_right [expr {[pad carry_1.g3] - $rule(cont)/2 - 0.05 - $space}]
+    set ci_top [expr {$geometry(r3) - 0.215 - $space}]
+    bar $ci_left [expr {$geometry(nt) + $rule(cont) + $space}] $ci_right $ci_top
+    pin CI metal1 {*}[line r2 CI [expr {$ci_right - $rule(cont)}]]
+
+    # A and B bars between the sum stage's SN column and its n3 links, over and under the rows
+    set bar_left [expr {[x sum_1.sna] + 0.16 + $space}]
+    set bar_right [expr {[x sum_1.n3a] - $rule(cont)/2 - 0.05 - $space}]
+    bar $bar_left [lindex $geometry(r3_line) 0] $bar_right [expr {[lindex $geometry(p_rail_conts) 0] - 0.05 - $space}]
+    bar $bar_left [expr {[lindex $geometry(n_rail_conts) 0] + $rule(cont) + $space}] $bar_right [lindex $geometry(r1_line) 1]
 
     # CON: carry drains to the CO inverter and to the CON gate of the sum stage
     via_stack [pad coinv.g] $geometry(r3) 0.105 0.215
@@ -44,11 +52,6 @@ set wiring(maji,1) {
     pin A metal1 {*}[line r3 A]
     pin B metal1 {*}[line r1 B {} [expr {[pad majority_1.g4] + 0.08}]]
     shape metal1 [expr {[pad majority_1.g5] - 0.08}] 1.45 [expr {[pad majority_1.g5] + 0.08}] 2.03
-
-    # tabs that put each pin over a crossing of the 0.48 by 0.42 um tracks
-    shape metal1 1.36 [lindex $geometry(r1_line) 1] 1.52 1.76
-    shape metal1 [pad majority_1.g5] 1.60 2.96 1.76
-    shape metal1 [x majority_1.y] 2.44 2.48 2.60
     pin C metal1 [expr {[pad majority_1.g5] - 0.08}] 1.45 [expr {[pad majority_1.g5] + 0.08}] 2.03
     pin Y metal1 {*}[strip_box [x majority_1.y]]
 }

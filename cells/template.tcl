@@ -11,6 +11,17 @@ array set rule {
     gate_space   0.18
     gate_length  0.13
     poly_cont    0.07
+    metal1_space 0.18
+}
+
+# pin access: the router lands a Via1 (Metal1 pad 0.29 by 0.21) on Metal2 tracks 0.42 apart
+# in x and Metal1 tracks 0.48 apart in y. The three input rows are 0.34 apart, too close
+# for that pad, so every input also has an access bar: a Metal1 rectangle of its own net,
+# clear of other Metal1 by metal1_space and of the cell's Metal2 by 0.21 plus half the pad.
+# A bar as long as a track pitch plus the pad holds a whole pad on a track at every offset
+array set access {
+    bar_height 0.21
+    bar_length 0.71
 }
 
 # devices: nmos 0.48 to 1.18 (W 0.70), pmos 2.30 to 3.30 (W 1.00); pSD.i and pSD.j

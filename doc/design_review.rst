@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor) and the three cases of a second review of the plan (C1 to C3). For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
+This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor), the three cases of a second review of the plan (C1 to C3), the review of the first amendments (P1 to P6) and the misses of the project's own checks. For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
 
 Findings of the design review
 -----------------------------
@@ -108,10 +108,69 @@ None of the parts that the cases name is built yet. C1 was shown with the planne
    * - C2
      - serious
      - A vector whose outputs pulse and return (rca16_exact from 0x8000 + 0 to 0x7FFF + 1) changes no output, so the study drops it, although it is among the slowest. A last-settling bit that returns is ignored, and the energy integral stops at the 50% crossing.
-     - Delay is taken to the last 50% crossing of any output, pulses included. Energy is integrated over one fixed window, the same for every block, until every node settles, and every vector counts in the energy statistics.
+     - Delay is taken to the last 50% crossing of any output, pulses included. A vector in which no output crosses 50% has no delay. It is counted and reported, left out of the delay and energy statistics, and counted in the settled energy. The energy and the window follow P3 and P4.
      - Not built yet. The study's metric tests include that vector. Pending as study:delay and study:energy.
    * - C3
      - serious
      - hapra_ff.lib is committed but neither ``make`` nor CI rebuilds it, so after a layout change it can describe the old layout while CI passes and the pending list is empty.
      - A release needs SIGNOFF PASS from ``make corners`` on the release commit, and a pending row stands whenever the extracted netlists differ from those the ff Liberty was made from.
      - Not built yet. Pending as lib:ff.
+
+Review of the first amendments
+------------------------------
+
+A block of 32 hapra_mafa_1, 8 hapra_maji_1 and 76 flip-flops stopped in global routing with DRT-0073 on every CI pin of hapra_mafa_1, and the plan was amended for it. One more reviewer read the amendments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - P1
+     - serious
+     - Two pins 0.34 um apart in y that are each reachable only inside the same window of about 0.35 um in x pass a check of each pin alone, and still fail in the router, because their two Via1 need about 0.45 um between them for the Metal2 pads.
+     - The pin-access run reads back the access pattern that OpenROAD chose for each placed instance and fails when a connected pin is not in it, or when a pin has fewer than two access points.
+     - check/access.tcl in ``make test`` (every built cell, 224 placements each), with its tests in tests/access.test: two pins reachable only in one window 0.30 um wide (no valid pattern), pins with exactly one and exactly two access points, and a one-point pin beside a wide one in both orders.
+   * - P2
+     - serious
+     - Seven x origins in R0 and MX alone check placements that a block never uses and miss most that it does, because a 3.78 um row takes eight phases against the 0.48 um Metal1 tracks, and detailed placement also uses MY and R180.
+     - Each cell is placed at 7 x origins, 8 row phases and the orientations R0, MX, MY and R180, 224 placements.
+     - check/access.tcl derives the offsets from the platform's make_tracks.tcl. Test access-1.1 holds the count at 224 with the 7 x offsets, the 8 row phases and the four orientations.
+   * - P3
+     - serious
+     - Energy integrated over a fixed window as long as the slowest ripple adds every cell's leakage for the rest of the window and flattens the differences between blocks, most at ss.
+     - Energy runs from the start of the input ramp to the vector's delay and is the energy of every statistic. The settled-window energy is reported in its own column.
+     - The study. Pending as review:P3.
+   * - P4
+     - serious
+     - A window that lasts until every node settles cannot end, because a cut-off stack node drifts by leakage for tens of microseconds, and a vector with no output crossing has no last crossing to stop at.
+     - The window is a number for each corner, the slowest delay of any block there plus a stated margin. At its end every cell output and every net between cells must lie within 1% of its rail, or the run fails.
+     - The study. Pending as review:P4.
+   * - P5
+     - minor
+     - A change to the characteriser alone rewrites the tt and ss Liberty and leaves hapra_ff.lib with old tables, while the extracted netlists stay the same, so no pending row appears.
+     - Each Liberty header holds a digest of its netlists, the characteriser's sources, the model files and the ngspice version, and ``make test`` compares the ff digest with the tt digest.
+     - ``make corners``, after the characteriser (build step 1c). Pending as review:P5 and lib:ff.
+   * - P6
+     - minor
+     - The routing budget rested on a trial with site-aligned tracks, which no longer holds with the platform's tracks.
+     - One block is timed again after the pin repair, and the budget row stays pending until then.
+     - Build step 1d. Pending as review:P6.
+
+Misses of the project's checks
+------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 40 48
+
+   * - check
+     - failing case
+     - now covered by
+   * - check/pins.tcl (removed)
+     - It passed hapra_mafa_1, whose CI pin (RECT 2.790 1.660 5.225 1.820) ran 0.18 um from A above and B below over its whole length, because it asked only whether a pin covered a crossing of 0.48 by 0.42 um tracks. No Via1 pad (0.29 by 0.21 um in the tech LEF) fits there at the 0.18 um Metal1 spacing, and the router stopped with DRT-0073 on every CI pin of a routed block.
+     - check/access.tcl, which runs OpenROAD's pin_access on the platform's tech LEF, tracks and routing layers. tests/cases/access_old_ci.lef holds the old input rows and fails with no access point on CI in all 224 placements (test access-4.1). The redrawn hapra_mafa_1 passes.

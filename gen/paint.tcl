@@ -222,6 +222,17 @@ proc via_stack {xc yc mx my} {
     shape metal2 [expr {$xc - 0.10}] [expr {$yc - 0.145}] [expr {$xc + 0.10}] [expr {$yc + 0.145}]
 }
 
+# access bar of an input, which must meet the template's least size
+proc bar {x1 y1 x2 y2} {
+    set width [expr {abs($x2 - $x1)}]
+    set height [expr {abs($y2 - $y1)}]
+    if {$width < $::access(bar_length) - 1e-6 || $height < $::access(bar_height) - 1e-6} {
+        error [format "access bar %.3f by %.3f um is under %.2f by %.2f um" $width $height $::access(bar_length) $::access(bar_height)]
+    }
+    shape metal1 $x1 $y1 $x2 $y2
+    return [list $x1 $y1 $x2 $y2]
+}
+
 # metal1 row line over every pad of a signal on that row
 proc line {row signal {left {}} {right {}}} {
     global gates geometry

@@ -1,7 +1,7 @@
 magic
 tech ihp-sg13g2
 magscale 1 2
-timestamp 1797715594
+timestamp 1797719833
 << nmos >>
 rect 68 96 94 236
 rect 170 96 196 236
@@ -84,20 +84,23 @@ rect 170 660 196 696
 rect 272 660 298 696
 rect 334 660 360 696
 rect 436 660 462 696
-rect 68 310 94 460
-rect 170 446 196 460
+rect 68 446 94 460
+rect 68 432 128 446
+rect 68 400 82 432
+rect 114 400 128 432
+rect 68 386 128 400
+rect 68 236 94 386
+rect 170 310 196 460
 rect 272 446 298 460
-rect 153 432 298 446
-rect 153 400 167 432
-rect 199 400 252 432
+rect 238 432 298 446
+rect 238 400 252 432
 rect 284 400 298 432
-rect 153 386 298 400
-rect 51 296 111 310
-rect 51 264 65 296
-rect 97 264 111 296
-rect 51 250 111 264
-rect 68 236 94 250
-rect 170 236 196 386
+rect 238 386 298 400
+rect 155 296 215 310
+rect 155 264 169 296
+rect 201 264 215 296
+rect 155 250 215 264
+rect 170 236 196 250
 rect 272 236 298 386
 rect 334 310 360 460
 rect 436 378 462 460
@@ -117,9 +120,9 @@ rect 272 60 298 96
 rect 334 60 360 96
 rect 436 60 462 96
 << polycont >>
-rect 167 400 199 432
+rect 82 400 114 432
 rect 252 400 284 432
-rect 65 264 97 296
+rect 169 264 201 296
 rect 445 332 477 364
 rect 348 264 380 296
 << metal1 >>
@@ -135,14 +138,14 @@ rect 14 520 46 530
 rect 106 474 116 506
 rect 148 474 484 506
 rect 516 474 526 506
-rect 157 400 167 432
-rect 199 400 209 432
+rect 72 400 82 432
+rect 114 400 124 432
 rect 242 400 252 432
 rect 284 400 294 432
 rect 435 332 445 364
 rect 477 332 487 364
-rect 55 264 65 296
-rect 97 264 107 296
+rect 159 264 169 296
+rect 201 264 211 296
 rect 338 264 348 296
 rect 380 264 390 296
 rect 4 190 14 222
@@ -175,6 +178,6 @@ rect 378 144 418 614
 rect 378 95 418 104
 << properties >>
 string hapra_columns con 1.990 g2 0.405 g3 0.915 g4 1.425 g5 1.735 g6 2.245 n1a 0.660 n1b 2.500 n2 1.580 vss1 0.150 vss2 1.170
-string hapra_pads g2 B r1 0.405 g3 A r3 0.915 g4 A r3 1.340 g5 B r1 1.820 g6 CI r2 2.305
+string hapra_pads g2 A r3 0.490 g3 B r1 0.925 g4 A r3 1.340 g5 B r1 1.820 g6 CI r2 2.305
 string hapra_width 2.650
 << end >>

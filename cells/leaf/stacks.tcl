@@ -14,12 +14,14 @@ set stack(inv_1) {
 }
 set wires(inv_1) {}
 
-# mirror carry stage, CON = !maj(A, B, CI); starts on the supply node of an inverter
+# mirror carry stage, CON = !maj(A, B, CI); starts on the supply node of an inverter.
+# A takes the first gate, so that the B row starts late and leaves the left end of
+# the channel to the CI access bar
 set stack(carry_1) {
     node vss1 rail2 rail2
-    gate g2 B r1
+    gate g2 A r3 0.085
     node n1a link link
-    gate g3 A r3
+    gate g3 B r1 0.01
     node vss2 rail rail
     gate g4 A r3 -0.085
     node n2 none none
@@ -30,7 +32,6 @@ set stack(carry_1) {
     end_segment
 }
 set wires(carry_1) {
-    shape poly [pad g3] [expr {$geometry(r3) - 0.15}] [pad g4] [expr {$geometry(r3) + 0.15}]
     link n n1a n1b
     link p n1a n1b
     metal2 [x con] $geometry(nl_via) [x con] $geometry(pu_via)
