@@ -15,10 +15,11 @@ array set rule {
 }
 
 # pin access: the router lands a Via1 (Metal1 pad 0.29 by 0.21) on Metal2 tracks 0.42 apart
-# in x and Metal1 tracks 0.48 apart in y. The three input rows are 0.34 apart, too close
-# for that pad, so every input also has an access bar: a Metal1 rectangle of its own net,
-# clear of other Metal1 by metal1_space and of the cell's Metal2 by 0.21 plus half the pad.
-# A bar as long as a track pitch plus the pad holds a whole pad on a track at every offset
+# in x and Metal1 tracks 0.48 apart in y. The three input rows are 0.34 apart, too close for
+# that pad, so every input needs a stretch where its own Metal1 takes the whole pad clear of
+# other Metal1 by metal1_space and of the cell's Metal2 by 0.21 plus half the pad: a row with
+# a free band beside it, or an access bar. A bar as long as a track pitch plus the pad holds
+# a whole pad on a track at every offset. check/access.tcl judges the result in OpenROAD
 array set access {
     bar_height 0.21
     bar_length 0.71

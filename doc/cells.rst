@@ -31,7 +31,7 @@ Built cells
      - 10
      - none; it is the carry stage of the 24-transistor mirror adder (first paper, Section 2.1.1)
 
-The figures come from one run at commit e5f4e02 on 2026-12-19. The sites are those printed by ``make layout`` and equal the LEF SIZE in views/lef (8.16 and 3.36 um). The transistor counts are the sg13_lv_nmos and sg13_lv_pmos lines of build/extracted/CELL.spice, written by ``signoff extract signoff/hapra.toml`` from the GDS. Both counts agree with the topology table, and with the papers where they give a count. The full adder of kit gates, the baseline, takes 28 sites.
+The figures come from the CI run of commit 74ceaa7 on 2026-12-19, and ``signoff extract signoff/hapra.toml`` in the same clone. The sites are those printed by ``make layout`` and equal the LEF SIZE in views/lef (8.16 and 3.36 um). The transistor counts are the sg13_lv_nmos and sg13_lv_pmos lines of build/extracted/CELL.spice, written by ``signoff extract signoff/hapra.toml`` from the GDS. Both counts agree with the topology table, and with the papers where they give a count. The full adder of kit gates, the baseline, takes 28 sites.
 
 Device sizes
 ------------
@@ -43,7 +43,7 @@ Floorplan
 
 Each cell is assembled by gen/cell.tcl from leaf stacks (cells/leaf), placed by the recipe in cells/floorplan.tcl. The leaves are the output inverter (inv_1), the mirror carry stage (carry_1), the mirror sum stage (sum_1) and the inverting majority alone (majority_1). Every gate is one poly column across both diffusions, so each nmos lies under the pmos with the same input.
 
-The inputs run in Metal1 along three rows in the channel between the diffusions: B on the lowest row, CI (C in hapra_maji_1) on the middle one and A on the upper one. A gate contacts its input where the row passes it. A and B gates may stand at the uncontacted pitch of 0.31 um, because their rows are far enough apart for both contact pads. The middle gate of a three-high series stack has no room for its pad at that pitch, so its two neighbours jog 0.14 and 0.03 um aside in the channel.
+The inputs run in Metal1 along three rows in the channel between the diffusions: B on the lowest row, CI (C in hapra_maji_1) on the middle one and A on the upper one. A gate contacts its input where the row passes it. A and B gates may stand at the uncontacted pitch of 0.31 um, because their rows are far enough apart for both contact pads. The middle gate of a three-high series stack has no room for its pad at that pitch, so its two neighbours jog 0.14 and 0.03 um aside in the channel. In the carry stage the parallel A and B devices come first, A at the outer gate, so that the B row starts 1.41 um from the left edge of hapra_mafa_1 and leaves room for the CI access bar.
 
 Nets that must cross the input rows are taken in Metal2, which the LEF lists as an obstruction:
 
@@ -63,9 +63,85 @@ Nets that must cross the input rows are taken in Metal2, which the LEF lists as 
      - n1, p1
      - between the two ends of the carry stage, over each diffusion
 
-Every signal pin covers at least one crossing of the block's 0.48 um by 0.42 um tracks, some through a short Metal1 tab. check/pins.tcl confirms this on the LEF in ``make test``.
-
 The pSD bands are given to Magic as the cell property MASKHINTS_PSD, in microns. Magic 8.3.629 applies them when gen/cell.tcl writes the GDS, but saves the property empty in build/mag, so a GDS written later from a reloaded .mag lacks the bands. The GDS must therefore come from gen/cell.tcl.
+
+Pin access
+----------
+
+The router reaches a Metal1 pin with a Via1 whose Metal1 pad is 0.29 by 0.21 um in the tech LEF, placed on the Metal2 tracks (0.42 um apart in x) and the Metal1 tracks (0.48 um apart in y) or at one of the other points that OpenROAD tries. The three input rows are 0.34 um apart with 0.18 um between them, so the pad fits on no row that has a neighbour on both sides. Every input therefore has a place where its own Metal1 takes the whole pad at 0.18 um from other Metal1 and keeps the via's Metal2 0.21 um from the cell's Metal2: a row with a free band beside it, or an access bar, a rectangle of the input's net at least 0.71 um long (a track pitch plus the pad) and 0.21 um tall. cells/template.tcl holds the rule and gen/paint.tcl refuses a smaller bar.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - access
+   * - hapra_mafa_1
+     - CI
+     - bar at x 0.515 to 1.230 um, y 1.290 to 1.685 um, at the left end of the channel under the CON via of the CO inverter, where neither A nor B runs
+   * - hapra_mafa_1
+     - A
+     - bar at x 3.965 to 4.955 um over the A row, up to y 2.840 um, between the sum stage's SN column and its n3 links
+   * - hapra_mafa_1
+     - B
+     - bar at x 3.965 to 4.955 um under the B row, down to y 0.890 um
+   * - hapra_mafa_1
+     - CO, S
+     - the output strips, 0.16 um wide and 2.78 um tall
+   * - hapra_maji_1
+     - A, B
+     - the two rows, which have the middle band free beside them
+   * - hapra_maji_1
+     - C, Y
+     - C's own upright pad at the right end of the channel, and the output strip
+
+Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make test`` runs on every built cell. It reads the ihp-sg13g2 platform's tech LEF, make_tracks.tcl and routing layers (Metal2 to Metal5, from its config.mk), and places each cell at the 224 offsets that a row can take against the tracks: 7 x origins of a 0.48 um site against the 0.42 um Metal2 tracks, 8 phases of a 3.78 um row against the 0.48 um Metal1 tracks, and the orientations R0, MX, MY and R180. Every signal pin is connected to a net. The run reads back the access points of every placed instance and the pattern that OpenROAD chose, and a pin fails when it is missing from that pattern or has fewer than two access points in any placement. Each placement is a copy of the macro under a name of its own, so that every access point read back belongs to one instance. The cells are placed apart, so neighbours in a row are not part of this run. The routed block of build step 1d is where they meet.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - pin
+     - fewest access points
+     - at placement (orientation, origin offset from the tracks in um)
+   * - hapra_mafa_1
+     - A
+     - 3
+     - R0, x 0.180, y 0.420
+   * - hapra_mafa_1
+     - B
+     - 3
+     - R0, x 0.300, y 0.000
+   * - hapra_mafa_1
+     - CI
+     - 3
+     - R0, x 0.180, y 0.000
+   * - hapra_mafa_1
+     - CO
+     - 2
+     - R0, x 0.000, y 0.000
+   * - hapra_mafa_1
+     - S
+     - 3
+     - R0, x 0.000, y 0.000
+   * - hapra_maji_1
+     - A
+     - 3
+     - R0, x 0.000, y 0.420
+   * - hapra_maji_1
+     - B
+     - 3
+     - R0, x 0.000, y 0.000
+   * - hapra_maji_1
+     - C
+     - 3
+     - R0, x 0.120, y 0.000
+   * - hapra_maji_1
+     - Y
+     - 3
+     - R0, x 0.060, y 0.360
+
+Every pin was in the chosen pattern in all 224 placements. The figures come from ``make test`` in the CI run of commit 74ceaa7 on 2026-12-19 (448 instances in 74 s on 8 threads, about 10 core-minutes). CO of hapra_mafa_1 is at the limit of two. The earlier input rows, in which CI ran 0.18 um from A and B over its whole length, are kept as tests/cases/access_old_ci.lef, and the same run gives CI no access point in any placement. Two hand counts check the run: a pin exactly the size of the via pad, boxed in at 0.18 um, admits one position and OpenROAD reports one access point, and the pin 5 nm taller admits the pad flush with either edge and gives two (tests/cases/access_counts.lef). The kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1, run once through the same check while the bars were drawn, had at least three access points on every pin.
 
 Width of hapra_mafa_1
 ---------------------
