@@ -14,13 +14,15 @@ set recipe(mafa,1) {
 
 set wiring(mafa,1) {
     set space $rule(metal1_space)
+    set con_pad 0.215
     pin A metal1 {*}[line r3 A]
-    pin B metal1 {*}[line r1 B]
+    set b_row [line r1 B]
+    pin B metal1 {*}$b_row
 
     # CI bar at the left end of the channel: under the CON via, before the B row starts
     set ci_left [expr {[x coinv.out] + $rule(cont)/2 + $space}]
-    set ci_right [expr {[pad carry_1.g3] - $rule(cont)/2 - 0.05 - $space}]
-    set ci_top [expr {$geometry(r3) - 0.215 - $space}]
+    set ci_right [expr {[lindex $b_row 0] - $space}]
+    set ci_top [expr {$geometry(r3) - $con_pad - $space}]
     bar $ci_left [expr {$geometry(nt) + $rule(cont) + $space}] $ci_right $ci_top
     pin CI metal1 {*}[line r2 CI [expr {$ci_right - $rule(cont)}]]
 
@@ -31,7 +33,7 @@ set wiring(mafa,1) {
     bar $bar_left [expr {[lindex $geometry(n_rail_conts) 0] + $rule(cont) + $space}] $bar_right [lindex $geometry(r1_line) 1]
 
     # CON: carry drains to the CO inverter and to the CON gate of the sum stage
-    via_stack [pad coinv.g] $geometry(r3) 0.105 0.215
+    via_stack [pad coinv.g] $geometry(r3) 0.105 $con_pad
     metal2 [pad coinv.g] $geometry(r3) [pad coinv.g] $geometry(pu_via)
     metal2 [pad coinv.g] $geometry(pu_via) [x sum_1.g12] $geometry(pu_via)
     metal2 [x sum_1.g12] $geometry(r1) [x sum_1.g12] $geometry(pu_via)

@@ -344,7 +344,9 @@ proc access::main {arguments} {
     set platform [file join $::env(FLOW_HOME) platforms ihp-sg13g2]
 
     set start [clock milliseconds]
-    file delete -force $dir
+    foreach file {placements.lef placements.def run.tcl openroad.log} {
+        file delete [file join $dir $file]
+    }
     if {[catch {prepare $dir $platform $arguments} prepared]} {
         puts stderr "access: $prepared"
         return 1
