@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
 # variant and drive of every cell that has a recipe
-BUILT := mafa/1 maji/1
+BUILT := mafa/1 maji/1 ama2/1 ama4/1
 CELLS := $(foreach item,$(BUILT),hapra_$(subst /,_,$(item)))
 VIEWS := cdl lef verilog
 
@@ -38,6 +38,7 @@ leaves:
 
 unit:
 	tclsh tests/run.tcl
+	python3 -m pytest -q -p no:cacheprovider model
 	mkdir -p build
 	tclsh check/switch.tcl > build/switch.txt; status=$$?; grep -E '^hapra_[a-z0-9_]+: ' build/switch.txt; exit $$status
 

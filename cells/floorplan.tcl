@@ -57,3 +57,68 @@ set wiring(maji,1) {
     pin C metal1 [expr {[pad majority_1.g5] - 0.08}] 1.45 [expr {[pad majority_1.g5] + 0.08}] 2.03
     pin Y metal1 {*}[strip_box [x majority_1.y]]
 }
+
+set outputs(ama2) {CO S}
+
+# CO inverter on the majority stage's first supply node, then the two S inverters
+set recipe(ama2,1) {
+    leaf inv_1 $margin -as coinv -signals {IN CON}
+    leaf majority_1 [expr {[x coinv.supply] - [x_local majority_1 vss1]}] -signals {C CI}
+    leaf buffer_1 [expr {[right majority_1] + $rule(activ_space)}] -as buffer
+}
+
+set wiring(ama2,1) {
+    pin A metal1 {*}[line r3 A]
+    pin B metal1 {*}[line r1 B {} [expr {[pad majority_1.g4] + 0.08}]]
+    set ci [pad majority_1.g5]
+    shape metal1 [expr {$ci - 0.08}] 1.45 [expr {$ci + 0.08}] 2.03
+    pin CI metal1 [expr {$ci - 0.08}] 1.45 [expr {$ci + 0.08}] 2.03
+
+    # CON on a metal2 track of its own over the pmos, below the n1 and p1 links
+    set track $geometry(p_track)
+    via_stack [pad coinv.g] $geometry(r3) 0.105 0.215
+    via_stack [x majority_1.y] $track 0.105 0.15
+    metal2 [pad coinv.g] $geometry(r3) [pad coinv.g] $track
+    metal2 [pad buffer.g1] $geometry(r3) [pad buffer.g1] $track
+    metal2 [pad coinv.g] $track [pad buffer.g1] $track
+
+    pin CO metal1 {*}[strip_box [x coinv.out]]
+    pin S metal1 {*}[strip_box [x buffer.s]]
+}
+
+set outputs(ama4) {CO S}
+
+# CO inverter, then CON = !A, the sum stage and the S inverter in one diffusion
+set recipe(ama4,1) {
+    leaf inv_1 $margin -as coinv -signals {IN CON}
+    leaf sum4_1 [expr {[right coinv] + $rule(activ_space)}]
+}
+
+set wiring(ama4,1) {
+    set space $rule(metal1_space)
+    set con [line r3 CON [expr {[pad coinv.g] - 0.08}]]
+    lassign $geometry(r1_line) bottom top
+    set low [expr {$top - $access(bar_height)}]
+
+    # B bar over the nmos side, where only the SN via and the rail stubs reach up
+    set b_left [expr {[pad sum4_1.g4] - $rule(cont)/2 - 0.05}]
+    set b_right [expr {[x sum4_1.s] - $rule(cont)/2 - $space}]
+    pin B metal1 {*}[bar $b_left $low $b_right $top]
+
+    # A down from its row, with a bar along r1 up to the B bar
+    set a_row [line r2 A]
+    lassign $a_row a_left - a_right a_top
+    shape metal1 $a_left $low $a_right $a_top
+    bar $a_left $low [expr {$b_left - $space}] $top
+    pin A metal1 {*}$a_row
+
+    # CI up from its row between the CON line and the S gate
+    set ci_row [line r2 CI]
+    lassign $ci_row - ci_bottom ci_right
+    set ci_left [expr {[lindex $con 2] + $space}]
+    shape metal1 $ci_left $ci_bottom [expr {[pad sum4_1.g7] - 0.08 - $space}] [lindex $geometry(r3_line) 1]
+    pin CI metal1 {*}$ci_row
+
+    pin CO metal1 {*}[strip_box [x coinv.out]]
+    pin S metal1 {*}[strip_box [x sum4_1.s]]
+}

@@ -18,8 +18,9 @@ array set rule {
 # in x and Metal1 tracks 0.48 apart in y. The three input rows are 0.34 apart, too close for
 # that pad, so every input needs a stretch where its own Metal1 takes the whole pad clear of
 # other Metal1 by metal1_space and of the cell's Metal2 by 0.21 plus half the pad: a row with
-# a free band beside it, or an access bar. A bar as long as a track pitch plus the pad holds
-# a whole pad on a track at every offset. check/access.tcl judges the result in OpenROAD
+# free bands on both sides, since the pad is centred on it, or Metal1 of its own at least
+# bar_height tall. A bar as long as a track pitch plus the pad holds a whole pad on a track
+# at every offset. check/access.tcl judges the result in OpenROAD
 array set access {
     bar_height 0.21
     bar_length 0.71
@@ -45,6 +46,7 @@ array set geometry {
     nl_via        0.62
     pt_via        2.485
     pu_via        3.17
+    p_track       2.70
     n_rail_conts  {0.55}
     p_rail_conts  {3.07}
     n_rail2_conts {0.55 0.95}

@@ -48,4 +48,32 @@ set ports(hapra_maji_1) {Y A B C VDD VSS}
 set inputs(hapra_maji_1) {A B C}
 set devices(hapra_maji_1) [string map {CON Y CI C} $carry_stage]
 
-set cells {hapra_mafa_1 hapra_maji_1}
+# approximation 2: exact carry, S = !CO from CON through two inverters of its own.
+# The sum stage keeps only its CON devices, with n3 and p3 joined to the rails
+set ports(hapra_ama2_1) {CO S A B CI VDD VSS}
+set inputs(hapra_ama2_1) {A B CI}
+set devices(hapra_ama2_1) [concat $carry_stage {
+    MN8  sg13_lv_nmos SN  CON VSS VSS 0.70 0.13
+    MP8  sg13_lv_pmos SN  CON VDD VDD 1.00 0.13
+} $output_stage]
+
+# approximation 4: CON = !A from the carry stage's A devices alone, CO = A.
+# Sum stage of approximation 1 on that CON: MN5, MN6 and MP5 removed, MP9 and
+# MP11 shorted, so that every vector drives SN from exactly one rail
+set ports(hapra_ama4_1) {CO S A B CI VDD VSS}
+set inputs(hapra_ama4_1) {A B CI}
+set devices(hapra_ama4_1) [concat {
+    MN0  sg13_lv_nmos CON A   VSS VSS 0.70 0.13
+    MP0  sg13_lv_pmos CON A   VDD VDD 1.00 0.13
+    MN7  sg13_lv_nmos n3  CI  VSS VSS 0.70 0.13
+    MN8  sg13_lv_nmos SN  CON n3  VSS 0.70 0.13
+    MN9  sg13_lv_nmos SN  B   n4  VSS 0.70 0.13
+    MN10 sg13_lv_nmos n4  CI  n5  VSS 0.70 0.13
+    MN11 sg13_lv_nmos n5  A   VSS VSS 0.70 0.13
+    MP6  sg13_lv_pmos p3  B   VDD VDD 1.00 0.13
+    MP7  sg13_lv_pmos p3  CI  VDD VDD 1.00 0.13
+    MP8  sg13_lv_pmos SN  CON p3  VDD 1.00 0.13
+    MP10 sg13_lv_pmos SN  CI  VDD VDD 1.00 0.13
+} $output_stage]
+
+set cells {hapra_mafa_1 hapra_maji_1 hapra_ama2_1 hapra_ama4_1}

@@ -29,7 +29,7 @@ Findings of the design review
      - serious
      - The mean absolute error of rca16_ama2_k4 over 10,000 seeded pairs never equals the exact 1852/512.
      - The exact value is checked over the 512 low-order cases, and the sample within four standard errors.
-     - Build steps 1b and 1d, unit tests of the error code. Pending as study:mean_absolute_error.
+     - model/test_reference.py (pytest in ``make unit``): test_low_order_mae_ama2_k4 counts the 512 low-order cases and gets exactly 1852/512, and test_seeded_mae_ama2_k4_within_four_standard_errors holds the 10,000 pairs of seed 1 (3.5989, standard error 0.0388) within four standard errors of it. The Icarus histograms of build step 1d and the study's figure remain. Pending as study:mean_absolute_error.
    * - R4
      - serious
      - Characterising every side state on full grids needs over 200 core-minutes against a budget of 50.
@@ -49,7 +49,7 @@ Findings of the design review
      - serious
      - A fault that patches a source is not caught unless its build remakes what signoff reads, and a build that fails counts as a crash.
      - Each layout fault's build remakes only the patched cell, with relative paths, into the paths signoff reads.
-     - The faults check of ``signoff run``: the cut carry node of hapra_mafa_1 (tests/faults/mafa_carry_cut.patch, built by ``tclsh gen/cell.tcl mafa 1``) fails lvs in CI. The other two planted faults come with their cells and views (pending as fault:ama4_1_a_ci_swap and fault:ama2_1_liberty_delay_halved).
+     - The faults check of ``signoff run``: the cut carry node of hapra_mafa_1 (tests/faults/mafa_carry_cut.patch, built by ``tclsh gen/cell.tcl mafa 1``) fails lvs in CI. The swap of A and CI in hapra_ama4_1 (tests/faults/ama4_1_a_ci_swap.patch, built by regenerating its CDL into views/cdl and its layout) passes lvs, because both views are swapped, and fails the truth bench's spec row ama4_1_mismatch_rows (4 rows at tt) and the logic check, as two [[fault]] entries. The halved Liberty delay comes with the Liberty (pending as fault:ama2_1_liberty_delay_halved).
    * - R8
      - serious
      - A committed ff Liberty that CI does not build breaks the rebuilt check, and a writer that writes the committed path compares a file with itself.
@@ -89,7 +89,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-None of the parts that the cases name is built yet. C1 was shown with the planned netlist in ngspice, and C2 and C3 were checked against the plan by reading. Each holds for the plan, so its rule is written into the part's entry on signoff/pending and will be checked when the part is built.
+C1 was shown with the planned netlist in ngspice, and C2 and C3 were checked against the plan by reading. Each holds for the plan, so its rule is written into the part's entry on signoff/pending and is checked when the part is built. Of the parts they name, only hapra_ama2_1 is built.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ None of the parts that the cases name is built yet. C1 was shown with the planne
      - serious
      - hapra_ama2_1 as planned (14 transistors) drives S from the CO pin, so S switches only after CO and its delay grows with the CO load, which the S tables do not index. hapra_ama2_2 and hapra_ama3_1 share the fault.
      - S is driven from CON through its own two inverters, so that no output pin feeds another. The planned counts rise by two transistors each (16 for hapra_ama2_1, 13 for hapra_ama3_1, 20 for hapra_ama2_2), and the cell report lists the difference from the papers.
-     - Shown by ``tclsh doc/probes/run.tcl doc/probes/c1_ama2_s_from_co.sp`` (the planned netlist with hapra's device sizes, tt, 6 fF on S): after A rises, S falls 132 ps later with 1 fF on CO and 1231 ps later with 300 fF, and CO rises 92 and 1021 ps later. By hand, 300 fF charged to half of VDD by the 173 uA that the 1.00 um pmos gives there (``doc/probes/pmos_current.sp``, an ngspice operating point) takes 1.04 ns, against the simulated 0.93 ns increase of the CO delay. Not built yet. The same probe on each cell as built must show an S delay that does not move with the CO load (build steps 1b to 3). Pending as cell:hapra_ama2_1, cell:hapra_ama3_1 and cell:hapra_ama2_2.
+     - Shown by ``tclsh doc/probes/run.tcl doc/probes/c1_ama2_s_from_co.sp`` (the planned netlist with hapra's device sizes, tt, 6 fF on S): after A rises, S falls 132 ps later with 1 fF on CO and 1231 ps later with 300 fF, and CO rises 92 and 1021 ps later. By hand, 300 fF charged to half of VDD by the 173 uA that the 1.00 um pmos gives there (``doc/probes/pmos_current.sp``, an ngspice operating point) takes 1.04 ns, against the simulated 0.93 ns increase of the CO delay. hapra_ama2_1 is built with S from CON through two inverters of its own, 16 transistors. The same probe on its extracted netlist (``tclsh doc/probes/run.tcl doc/probes/c1_ama2_built.sp`` after ``signoff extract signoff/hapra.toml``, tt, 6 fF on S) gives an S delay of 136 ps with 1 fF on CO and 132 ps with 300 fF, while CO moves from 88 to 1025 ps. The planned netlist, run again beside it, gave 132 and 1231 ps. hapra_ama3_1 and hapra_ama2_2 must show the same (build steps 2 and 3). Pending as cell:hapra_ama3_1 and cell:hapra_ama2_2.
    * - C2
      - serious
      - A vector whose outputs pulse and return (rca16_exact from 0x8000 + 0 to 0x7FFF + 1) changes no output, so the study drops it, although it is among the slowest. A last-settling bit that returns is ignored, and the energy integral stops at the 50% crossing.
@@ -174,3 +174,6 @@ Misses of the project's checks
    * - check/pins.tcl (removed)
      - It passed hapra_mafa_1, whose CI pin (RECT 2.790 1.660 5.225 1.820) ran 0.18 um from A above and B below over its whole length, because it asked only whether a pin covered a crossing of 0.48 by 0.42 um tracks. No Via1 pad (0.29 by 0.21 um in the tech LEF) fits there at the 0.18 um Metal1 spacing, and the router stopped with DRT-0073 on every CI pin of a routed block.
      - check/access.tcl, which runs OpenROAD's pin_access on the platform's tech LEF, tracks and routing layers. tests/cases/access_old_ci.lef holds the old input rows and fails with no access point on CI in all 224 placements (test access-4.1). The redrawn hapra_mafa_1 passes.
+   * - bench/truth.tcl, first version
+     - It stepped each cell once through its eight rows in binary order. An output that no device drives in some row keeps the level of the row before, and did so for the whole 2 ns row at ss and 125 C, so a copy of the hapra_maji_1 netlist with one pull-up removed gave mismatch_rows 0 at tt and ss (only transistor_mismatch caught it).
+     - The bench drives a sequence in which every row follows every row, and a row whose readings after different rows disagree reads X. The same netlist (tests/cases/truth_maji_pullup.spice, in test truth-7.14) now gives mismatch_rows 1 at tt and ss.

@@ -9,6 +9,7 @@ array set gates {}
 set cursor 0.0
 set segment_start {}
 set last {}
+set p_gaps {}
 
 proc shape {layer x1 y1 x2 y2} {
     global shapes
@@ -48,7 +49,14 @@ proc end_segment {} {
     if {$last eq "gate"} { error "a segment must end on a contacted node" }
     set right [expr {$cursor + $::rule(cont_activ)}]
     shape ndiff $segment_start $geometry(n_bottom) $right $geometry(n_top)
-    shape pdiff $segment_start $geometry(p_bottom) $right $geometry(p_top)
+    set from $segment_start
+    foreach gap [lsort -real -index 0 $::p_gaps] {
+        lassign $gap gap_left gap_right
+        if {$gap_left > $from} { shape pdiff $from $geometry(p_bottom) $gap_left $geometry(p_top) }
+        set from $gap_right
+    }
+    shape pdiff $from $geometry(p_bottom) $right $geometry(p_top)
+    set ::p_gaps {}
     set cursor [expr {$right + $::rule(activ_space)}]
     set last end
     set ::segment_right $right
@@ -82,7 +90,7 @@ proc node {name nkind pkind args} {
     set last node
 }
 
-# gate NAME SIGNAL ROW ?PAD_OFFSET? ?m1 h|v|via|none?
+# gate NAME SIGNAL ROW ?PAD_OFFSET? ?m1 h|v|via|none? ?jog {DX Y1 Y2}? ?only n?
 proc gate {name signal row {dx 0.0} args} {
     global cursor last column gates geometry
     if {$last eq "node"} { set cursor [expr {$cursor + $::rule(cont_gate)}] }
@@ -93,10 +101,12 @@ proc gate {name signal row {dx 0.0} args} {
     set column($name) $center
     set metal h
     set jog {}
+    set only {}
     foreach {key value} $args {
         switch -- $key {
             m1 { set metal $value }
             jog { set jog $value }
+            only { set only $value }
             default { error "gate $name: unknown option $key" }
         }
     }
@@ -105,8 +115,26 @@ proc gate {name signal row {dx 0.0} args} {
     set half [expr {$::rule(cont)/2.0 + $::rule(poly_cont)}]
     set length $::rule(gate_length)
 
+    # an nmos alone: the poly stops at its pad and the pdiff breaks under it
+    if {$only eq "n"} {
+        if {$jog ne ""} { error "gate $name: an nmos alone takes no jog" }
+        set top [expr {$y + $half}]
+        if {$top > $geometry(p_bottom) - $::rule(cont_activ) + 1e-6} {
+            error "gate $name: pad on $row is too close to the pdiff for an nmos alone"
+        }
+        shape poly $left $geometry(poly_bottom) $right $top
+        set inset [expr {$::rule(cont_gate) - $::rule(cont_activ)}]
+        lappend ::p_gaps [list [expr {$left - $inset}] [expr {$right + $inset}]]
+        set jog none
+    } elseif {$only ne ""} {
+        error "gate $name: only takes n"
+    }
+
     # a jog moves the gate sideways by DX between Y1 and Y2, clear of a neighbour's pad
-    if {$jog eq ""} {
+    if {$jog eq "none"} {
+        set reach_left $left
+        set reach_right $right
+    } elseif {$jog eq ""} {
         shape poly $left $geometry(poly_bottom) $right $geometry(poly_top)
         set reach_left $left
         set reach_right $right

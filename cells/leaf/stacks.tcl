@@ -90,3 +90,55 @@ set wires(majority_1) {
     metal2 [x n1a] $geometry(nl_via) [x n1b] $geometry(nl_via)
     metal2 [x n1a] $geometry(pu_via) [x n1b] $geometry(pu_via)
 }
+
+# the two inverters of S in approximation 2: SN = !CON, then S = !SN.
+# CON lands on a via over the left gate; SN crosses to the right gate on r1
+set stack(buffer_1) {
+    node sn strip strip
+    gate g1 CON r3 0.115 m1 via
+    node supply rail rail
+    gate g2 SN r1 -0.115 m1 v
+    node s strip strip
+    end_segment
+}
+set wires(buffer_1) {
+    lassign $geometry(r1_line) bottom top
+    shape metal1 [expr {[x sn] - 0.08}] $bottom [expr {[pad g2] + 0.08}] $top
+}
+
+# approximation 4 in one diffusion: CON = !A, the sum stage of approximation 1
+# on that CON, and the S inverter. The second A gate drives an nmos alone, so the
+# pdiff breaks under it; p3 is linked over the pmos, SN crosses in metal2
+set stack(sum4_1) {
+    node con strip strip
+    gate g1 A r2 0.135
+    node vss1 rail rail
+    gate g2 A r2 0.0 only n
+    node n5 none link
+    gate g3 CI r2
+    node vdd1 none rail
+    gate g4 B r1 0.1
+    node sn via link
+    gate g5 CON r3 -0.1
+    node n3 none viat
+    gate g6 CI r2 -0.1
+    node vss2 rail rail
+    gate g7 SN r3 -0.115 m1 v
+    node s strip strip
+    end_segment
+}
+set wires(sum4_1) {
+    link p n5 sn
+
+    # the two A pads as one poly, with no notch between them
+    set half [expr {$rule(cont)/2.0 + $rule(poly_cont)}]
+    shape poly [pad g1] [expr {$geometry(r2) - $half}] [pad g2] [expr {$geometry(r2) + $half}]
+    metal2 [x sn] $geometry(nl_via) [x sn] $geometry(pt_via)
+    metal2 [x sn] $geometry(pt_via) [x n3] $geometry(pt_via)
+
+    # SN from the pmos side over the supply column, down to the S gate
+    set c [expr {$rule(cont)/2.0}]
+    shape metal1 [x n3] $geometry(pt) [expr {[pad g7] + 0.08}] [expr {$geometry(pt) + 2*$c}]
+    lassign $geometry(r3_line) bottom top
+    shape metal1 [expr {[pad g7] - 0.08}] $bottom [expr {[pad g7] + 0.08}] [expr {$geometry(pt) + 2*$c}]
+}

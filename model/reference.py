@@ -1,0 +1,240 @@
+#!/usr/bin/env python3
+"""Intended function of every hapra cell and of the 16-bit ripple-carry blocks.
+
+The full-adder rows are Table I of "Quality Improvement and Power Reduction in
+Digital Signal Processing Using Approximate Adders" (Section 2.1.2), which
+agrees row by row with Table 1 (Section 3.2.3) of "A study of approximate full
+adders in a 32-bit ripple-carry adder".
+"""
+
+import argparse
+import random
+import sys
+from collections import Counter
+from fractions import Fraction
+
+WIDTH = 16
+EXHAUSTIVE_BITS = 8
+VARIANTS = ("ama1", "ama2", "ama3", "ama4")
+
+# A B CI, then S CO of the exact adder and of approximations 1 to 4
+ADDER_ROWS = (
+    ((0, 0, 0), (0, 0), (0, 0), (1, 0), (1, 0), (0, 0)),
+    ((0, 0, 1), (1, 0), (1, 0), (1, 0), (1, 0), (1, 0)),
+    ((0, 1, 0), (1, 0), (0, 1), (1, 0), (0, 1), (0, 0)),
+    ((0, 1, 1), (0, 1), (0, 1), (0, 1), (0, 1), (1, 0)),
+    ((1, 0, 0), (1, 0), (0, 0), (1, 0), (1, 0), (0, 1)),
+    ((1, 0, 1), (0, 1), (0, 1), (0, 1), (0, 1), (0, 1)),
+    ((1, 1, 0), (0, 1), (0, 1), (0, 1), (0, 1), (0, 1)),
+    ((1, 1, 1), (1, 1), (1, 1), (0, 1), (0, 1), (1, 1)),
+)
+
+ADDERS = {
+    name: {row[0]: row[column] for row in ADDER_ROWS}
+    for column, name in enumerate(("exact",) + VARIANTS, start=1)
+}
+
+
+def _truth_table(inputs, function):
+    rows = {}
+    for index in range(1 << inputs):
+        vector = tuple((index >> bit) & 1 for bit in reversed(range(inputs)))
+        rows[vector] = function(*vector)
+    return rows
+
+
+def _inverting_majority(a, b, c):
+    return (int(a + b + c < 2),)
+
+
+def _half_adder(a, b):
+    return (a ^ b, a & b)
+
+
+ADDER_PINS = (("A", "B", "CI"), ("S", "CO"))
+
+# cell name: input names, output names, rows
+CELLS = {
+    "full_adder": ADDER_PINS + (ADDERS["exact"],),
+    "hapra_mafa_1": ADDER_PINS + (ADDERS["exact"],),
+    "hapra_mafa_2": ADDER_PINS + (ADDERS["exact"],),
+    "hapra_ama1_1": ADDER_PINS + (ADDERS["ama1"],),
+    "hapra_ama2_1": ADDER_PINS + (ADDERS["ama2"],),
+    "hapra_ama2_2": ADDER_PINS + (ADDERS["ama2"],),
+    "hapra_ama3_1": ADDER_PINS + (ADDERS["ama3"],),
+    "hapra_ama4_1": ADDER_PINS + (ADDERS["ama4"],),
+    "hapra_maji_1": (("A", "B", "C"), ("Y",), _truth_table(3, _inverting_majority)),
+    "hapra_maji_2": (("A", "B", "C"), ("Y",), _truth_table(3, _inverting_majority)),
+    "hapra_ha_1": (("A", "B"), ("S", "CO"), _truth_table(2, _half_adder)),
+}
+
+
+def cell(name):
+    """Return (input names, output names, rows) of a cell."""
+    if name not in CELLS:
+        raise ValueError(f"unknown cell {name!r}")
+    return CELLS[name]
+
+
+def evaluate(name, *inputs):
+    """Outputs of a cell for one input vector, in the order of its output names."""
+    input_names, _, rows = cell(name)
+    if len(inputs) != len(input_names):
+        raise ValueError(f"{name} takes {len(input_names)} inputs, got {len(inputs)}")
+    if any(value not in (0, 1) for value in inputs):
+        raise ValueError(f"{name}: inputs must be 0 or 1, got {inputs}")
+    return rows[tuple(inputs)]
+
+
+def table(name):
+    """Header and rows of a cell, inputs in binary order with the first input most significant."""
+    input_names, output_names, rows = cell(name)
+    header = input_names + output_names
+    return header, [vector + rows[vector] for vector in sorted(rows)]
+
+
+def _check_operand(name, value, limit):
+    if not isinstance(value, int) or isinstance(value, bool) or not 0 <= value < limit:
+        raise ValueError(f"{name} must be an integer from 0 to {limit - 1}, got {value!r}")
+
+
+def _check_block(variant, k):
+    if not isinstance(k, int) or not 0 <= k <= WIDTH:
+        raise ValueError(f"k must be from 0 to {WIDTH}, got {k!r}")
+    if (k or variant is not None) and variant not in VARIANTS:
+        raise ValueError(f"unknown approximate variant {variant!r}")
+
+
+def ripple(a, b, ci, variant=None, k=0):
+    """a + b + ci through 16 full adders, bits 0 to k-1 of the variant and the rest exact.
+
+    The result holds s in bits 0 to 15 and co in bit 16.
+    """
+    _check_block(variant, k)
+    _check_operand("a", a, 1 << WIDTH)
+    _check_operand("b", b, 1 << WIDTH)
+    _check_operand("ci", ci, 2)
+
+    carry = ci
+    total = 0
+    for bit in range(WIDTH):
+        rows = ADDERS[variant] if bit < k else ADDERS["exact"]
+        sum_bit, carry = rows[((a >> bit) & 1, (b >> bit) & 1, carry)]
+        total |= sum_bit << bit
+    return total | carry << WIDTH
+
+
+def parse_block(name):
+    """(variant, k) of a block name such as rca16_exact or rca16_ama2_k4."""
+    if name == "rca16_exact":
+        return None, 0
+    fields = name.split("_")
+    if (len(fields) == 3 and fields[0] == "rca16" and fields[1] in VARIANTS
+            and fields[2][:1] == "k" and fields[2][1:].isdigit()):
+        k = int(fields[2][1:])
+        if 1 <= k <= WIDTH and fields[2] == f"k{k}":
+            return fields[1], k
+    raise ValueError(f"unknown block {name!r}")
+
+
+def signed_error(a, b, ci, variant, k):
+    """Approximate result less a + b + ci."""
+    return ripple(a, b, ci, variant, k) - (a + b + ci)
+
+
+def error_histogram(pairs, variant, k):
+    """Signed error: number of pairs, sorted by error."""
+    pairs = list(pairs)
+    if not pairs:
+        raise ValueError("no operand pairs")
+    counts = Counter(signed_error(a, b, ci, variant, k) for a, b, ci in pairs)
+    return dict(sorted(counts.items()))
+
+
+def mean_absolute_error(pairs, variant, k):
+    """Exact mean of abs(signed error) over the pairs, as a Fraction."""
+    histogram = error_histogram(pairs, variant, k)
+    total = sum(abs(error) * count for error, count in histogram.items())
+    return Fraction(total, sum(histogram.values()))
+
+
+def seeded_pairs(count, seed):
+    """count triples (a, b, ci) from random.Random(seed).
+
+    Each triple draws getrandbits(16) for a, then for b, then getrandbits(1) for ci.
+    """
+    if not isinstance(count, int) or count < 1:
+        raise ValueError(f"count must be a positive integer, got {count!r}")
+    generator = random.Random(seed)
+    return [
+        (generator.getrandbits(WIDTH), generator.getrandbits(WIDTH), generator.getrandbits(1))
+        for _ in range(count)
+    ]
+
+
+def low_order_cases(bits=4):
+    """Every (a, b, ci) with a and b below 2**bits, a outermost and ci innermost."""
+    if not isinstance(bits, int) or not 0 <= bits <= EXHAUSTIVE_BITS:
+        raise ValueError(
+            f"exhaustive cases are counted for 0 to {EXHAUSTIVE_BITS} bits, got {bits!r}")
+    return [(a, b, ci) for a in range(1 << bits) for b in range(1 << bits) for ci in (0, 1)]
+
+
+def _positive(text):
+    value = int(text)
+    if value < 1:
+        raise argparse.ArgumentTypeError(f"must be at least 1, got {value}")
+    return value
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="reference.py")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    command = commands.add_parser("table", help="truth table of a cell")
+    command.add_argument("cell")
+
+    command = commands.add_parser("pairs", help="seeded operand pairs, one 'a b ci' a line")
+    command.add_argument("count", type=_positive)
+    command.add_argument("seed", type=int)
+
+    command = commands.add_parser(
+        "histogram", help="signed errors of a block over seeded pairs, one 'error count' a line")
+    command.add_argument("block")
+    command.add_argument("count", type=_positive)
+    command.add_argument("seed", type=int)
+
+    command = commands.add_parser(
+        "mae", help="mean absolute error of a block over every case of its k low-order bits")
+    command.add_argument("block")
+
+    arguments = parser.parse_args(argv)
+    try:
+        if arguments.command == "table":
+            header, rows = table(arguments.cell)
+            print(" ".join(header))
+            for row in rows:
+                print(" ".join(str(value) for value in row))
+        elif arguments.command == "pairs":
+            for triple in seeded_pairs(arguments.count, arguments.seed):
+                print(*triple)
+        elif arguments.command == "histogram":
+            variant, k = parse_block(arguments.block)
+            pairs = seeded_pairs(arguments.count, arguments.seed)
+            for error, count in error_histogram(pairs, variant, k).items():
+                print(error, count)
+        else:
+            # the upper bits are exact and co is kept, so every error is set by the low k bits
+            variant, k = parse_block(arguments.block)
+            cases = low_order_cases(k)
+            histogram = error_histogram(cases, variant, k)
+            total = sum(abs(error) * count for error, count in histogram.items())
+            print(f"{total}/{len(cases)} {total / len(cases):.6f}")
+    except ValueError as error:
+        print(f"reference.py: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -6,8 +6,10 @@ hapra is an open library of exact and approximate mirror full-adder cells for IH
 |---|---|---|---|
 | hapra_mafa_1 | exact mirror full adder with output inverters (CO, S from A, B, CI) | 17 | 28 |
 | hapra_maji_1 | inverting majority, Y = !maj(A, B, C) | 7 | 10 |
+| hapra_ama2_1 | approximation 2 of the mirror adder: exact CO, S = !CO (wrong in rows 000 and 111) | 11 | 16 |
+| hapra_ama4_1 | approximation 4 of the mirror adder: CO = A, S = CI & (!A \| B) (three S and two CO rows wrong) | 11 | 15 |
 
-The approximate cells (approximations 1 to 4 of the mirror adder), the drive-2 cells and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst and the project's design review is doc/design_review.rst.
+Approximations 1 and 3, the drive-2 cells and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst and the project's design review is doc/design_review.rst.
 
 ## Baseline
 
@@ -17,6 +19,24 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 
     make         # layouts, LEF, CDL and Verilog of every built cell under build/
     make test    # unit tests, make, the pin-access run, then signoff run signoff/hapra.toml
+
+model/reference.py holds the intended function of every cell and of the 16-bit ripple-carry blocks, written from the papers' truth tables alone. The project's tests and benches compare against it, and its command line serves them.
+
+    python3 model/reference.py table hapra_ama2_1                # header, then one row per input vector
+    python3 model/reference.py pairs 10000 1                     # seeded operands, "a b ci" a line
+    python3 model/reference.py histogram rca16_ama2_k4 10000 1   # signed errors, "error count" a line
+    python3 model/reference.py mae rca16_ama2_k4                 # every case of the k low-order bits
+
+The truth bench, bench/truth.tcl, is run by signoff as one [[bench]] for each built cell, at tt and ss, on the netlist that `signoff extract` writes. Rows are numbered in binary with the first input most significant. The inputs are driven through a sequence in which every ordered pair of rows occurs as two consecutive steps, which reaches each row from every row, itself included. The sequence takes each row i in turn, followed by the pair i, j for every j above i, and is closed by row 0 (65 steps for three inputs, 17 for two). Each step lasts 2 ns with 100 ps ramps and 5 fF on each output, and every output and the supply are sampled 100 ps before the next step starts. A sample reads as 1 at or above 90% of vdd, as 0 at or below 10%, and as X in between. A row takes the level that every step landing on it reads, and reads X when any of those steps reads X or two of them disagree. This catches an output that no device drives in some row, because such an output keeps the level of the row before. An X differs from every reference value, and the row is named on stderr with the rows before it and the voltages read after each. The bench prints these figures.
+
+| figure | meaning | spec row |
+|---|---|---|
+| mismatch_rows | rows where any output differs from `model/reference.py table CELL` | at most 0 |
+| s_errors, co_errors | rows where S or CO differs from `model/reference.py table full_adder`, for cells with S and CO | none |
+| transistors | transistors in the simulated netlist, m= counted as parallel devices | none |
+| transistor_mismatch | transistors against the cell's rows in cells/topology.tcl, as a magnitude | at most 0 |
+
+A failed ngspice run, a garbled, missing or repeated sample, a sample past the last step, a row that no step visits, a supply sample more than 1 mV from the corner's vdd, a reference that fails or cannot be parsed, and a cell missing from the topology table or the netlist make the bench exit non-zero with no figure.
 
 `make views` copies the small views (CDL, LEF, Verilog) from build/ into views/ for commit, and CI compares the committed copies with the ones it has just built. `make leaves` repaints cells/leaf/*.mag from cells/leaf/stacks.tcl after a leaf is changed.
 
@@ -31,8 +51,9 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 | ngspice 45 | run by signoff, and later by the characteriser |
 | Icarus Verilog | compile check of the Verilog models in `make test` |
 | tclsh 8.6 with tcltest | generators, project checks and their tests |
+| Python 3.11 with pytest | the reference model and its tests (model/, in `make unit`) |
 
-The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=ihp-sg13g2, because the machine's default PDK is another kit. .ci/run installs make, patch (which signoff needs to plant faults) and tcl8.6 from Debian where they are missing. signoff, Magic 8.3, KLayout, ngspice 45, Icarus Verilog 13 and OpenROAD with the platform under $FLOW_HOME are taken from the machine, and .ci/run fails when one is missing. Debian serves no signoff, no Magic and no OpenROAD, and its ngspice (44) and Icarus (12) are older than the versions the project was run with.
+The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=ihp-sg13g2, because the machine's default PDK is another kit. .ci/run installs make, patch (which signoff needs to plant faults) and tcl8.6 from Debian where they are missing. When the python3 first on PATH cannot import pytest, .ci/run installs it for that python3, with Debian's python3-pytest if it is Debian's own python3 and with pip otherwise (the machine's python3 is pyenv's 3.11, which Debian's package does not serve), and fails if pytest still cannot be imported. signoff, Magic 8.3, KLayout, ngspice 45, Icarus Verilog 13 and OpenROAD with the platform under $FLOW_HOME are taken from the machine, and .ci/run fails when one is missing. Debian serves no signoff, no Magic and no OpenROAD, and its ngspice (44) and Icarus (12) are older than the versions the project was run with.
 
 ## Layout of the repository
 
@@ -45,6 +66,8 @@ The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=i
 | cells/floorplan.tcl | recipe of each variant and drive: leaves, flips and wiring |
 | gen/ | writers of the layout (cell.tcl, leaf.tcl, paint.tcl, magic.tcl), LEF, CDL and Verilog |
 | check/ | switch-level check of the topology table, pin-access run of the LEF in OpenROAD |
+| bench/ | truth bench, run by signoff on the extracted netlists |
+| model/ | reference.py, the intended function of every cell and block, and its pytest tests |
 | views/ | committed CDL, LEF and Verilog |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | tests/ | unit tests (tests/run.tcl), their inputs in tests/cases and planted faults in tests/faults |
