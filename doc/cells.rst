@@ -30,8 +30,87 @@ Built cells
      - 10 (5 + 5)
      - 10
      - none; it is the carry stage of the 24-transistor mirror adder (first paper, Section 2.1.1)
+   * - hapra_ama2_1
+     - CO = maj(A, B, CI), S = !CO (approximation 2)
+     - 11
+     - 5.28
+     - 16 (8 + 8)
+     - 16
+     - 14 (first paper, Section III; 32-bit study, Section 3.2.2.3)
+   * - hapra_ama4_1
+     - CO = A, S = CI & (!A | B) (approximation 4)
+     - 11
+     - 5.28
+     - 15 (8 + 7)
+     - 15
+     - 11 without output inverters (first paper, Section III), 15 with them (32-bit study, Section 3.2.2.5)
 
-The figures come from the CI run of commit 74ceaa7 on 2026-12-19, and ``signoff extract signoff/hapra.toml`` in the same clone. The sites are those printed by ``make layout`` and equal the LEF SIZE in views/lef (8.16 and 3.36 um). The transistor counts are the sg13_lv_nmos and sg13_lv_pmos lines of build/extracted/CELL.spice, written by ``signoff extract signoff/hapra.toml`` from the GDS. Both counts agree with the topology table, and with the papers where they give a count. The full adder of kit gates, the baseline, takes 28 sites.
+The figures come from the CI run of commit 4f98ad9 on 2026-12-19, and ``signoff extract signoff/hapra.toml`` in the same clone. The sites are those printed by ``make layout`` and equal the LEF SIZE in views/lef. The transistor counts are the sg13_lv_nmos and sg13_lv_pmos lines of build/extracted/CELL.spice, written by ``signoff extract signoff/hapra.toml`` from the GDS, and the truth bench recounts them at tt and ss against the topology table (transistor_mismatch 0 for every cell). The full adder of kit gates, the baseline, takes 28 sites. Both approximate cells are 11 sites wide, which meets the aim of 11 sites or fewer and is 6 sites under hapra_mafa_1 (the goals ama2_1_sites_under_mafa_1 and ama4_1_sites_under_mafa_1 ask for at least one).
+
+Function and error counts
+-------------------------
+
+The intended function of every cell is model/reference.py, written from Table I of the first paper, which agrees row by row with Table 1 of the 32-bit study (Section 3.2.3). The truth bench (bench/truth.tcl, run by signoff on the extracted netlist of each cell at tt and ss) reads every output in every input row and counts the rows where the cell differs from its own reference (mismatch_rows) and from the exact full adder (s_errors, co_errors). The counts below were printed by the benches of ``signoff run`` in the CI run of commit 4f98ad9 on 2026-12-19.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - mismatch_rows, tt and ss
+     - S errors, tt and ss
+     - CO errors, tt and ss
+     - papers' errors (S, CO)
+   * - hapra_mafa_1
+     - 0, 0
+     - 0, 0
+     - 0, 0
+     - 0, 0
+   * - hapra_ama2_1
+     - 0, 0
+     - 2, 2
+     - 0, 0
+     - 2, 0 (Table I; first paper, Section III; 32-bit study, Section 3.2.2.3)
+   * - hapra_ama4_1
+     - 0, 0
+     - 3, 3
+     - 2, 2
+     - 3, 2 (Table I; first paper, Section III; 32-bit study, Section 3.2.2.5)
+   * - hapra_maji_1
+     - 0, 0
+     - not an adder
+     - not an adder
+     - none
+
+The error counts agree with both papers. The transistor counts disagree with them in these places:
+
+- hapra_ama2_1 has 16 transistors against the papers' 14. Both papers take S from the carry through one buffer, and the 32-bit study takes CO from the buffer's first inverter. In hapra, CO has its own inverter and S is driven from CON through two inverters of its own, so that the S tables depend on the S load alone (review case C1).
+- hapra_ama4_1 has 15 transistors. The first paper counts 11, without the two output inverters, as it counts 24 for the mirror adder. The 32-bit study counts 15 with them. The two papers therefore differ on approximation 4 by the four transistors of the output inverters, and hapra_ama4_1 less its CO and S inverters holds 11.
+- hapra_mafa_1 holds 28, which is the first paper's 24 with the four transistors of the output inverters.
+
+The papers' text disagrees with their own tables in places, and the tables were followed. In the first paper, Section 2.1.3 writes Sum = Cout for six of eight rows where Table I gives S = !CO, the figure of approximation 3 is captioned as approximation 4, and approximation 4 stands under a heading numbered 2.1.5. The 32-bit study sends the reader to its Tables 2 and 3 for the truth tables, which are in its Table 1.
+
+Derivation from the mirror adder
+--------------------------------
+
+Each approximate netlist in cells/topology.tcl is the mirror adder with devices removed, a removed series device leaving its two nets joined. check/switch.tcl proves for every cell that each stage output is driven from exactly one rail under all eight input vectors.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - carry stage
+     - sum stage
+     - output inverters
+   * - hapra_ama2_1
+     - complete (MN0 to MN4, MP0 to MP4), CON = !maj(A, B, CI)
+     - MN8 and MP8 alone, their n3 and p3 joined to the rails, so SN = !CON
+     - MN12, MP12 (S from SN), MN13, MP13 (CO from CON)
+   * - hapra_ama4_1
+     - MN0 and MP0 alone, n1 and p1 joined to CON, so CON = !A
+     - MN5, MN6 and MP5 removed, MP9 and MP11 shorted: SN is pulled down by CI & (CON | A & B) and pulled up by !CI | (!CON & !B), which with CON = !A drive it from exactly one rail
+     - MN12, MP12, MN13, MP13
+
+For hapra_ama4_1, every way of removing five of the sum stage's fourteen devices, each left open or shorted, was tried with CON = !A by a search run while the cell was drawn. Seven of them drive SN from exactly one rail in every row and give the S column of approximation 4. The one used keeps the mirror's series chain in the pull-down, so the nmos side is one diffusion without a break.
 
 Device sizes
 ------------
@@ -41,7 +120,34 @@ The kit's drive-1 inverter has W = 0.74 um (n) and 1.12 um (p). hapra uses 0.70 
 Floorplan
 ---------
 
-Each cell is assembled by gen/cell.tcl from leaf stacks (cells/leaf), placed by the recipe in cells/floorplan.tcl. The leaves are the output inverter (inv_1), the mirror carry stage (carry_1), the mirror sum stage (sum_1) and the inverting majority alone (majority_1). Every gate is one poly column across both diffusions, so each nmos lies under the pmos with the same input.
+Each cell is assembled by gen/cell.tcl from leaf stacks (cells/leaf), placed by the recipe in cells/floorplan.tcl.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf
+     - contents
+     - used in
+   * - inv_1
+     - output inverter
+     - every adder, for CO, and for S in hapra_mafa_1
+   * - carry_1
+     - mirror carry stage, CON = !maj(A, B, CI)
+     - hapra_mafa_1
+   * - sum_1
+     - mirror sum stage, SN = !S
+     - hapra_mafa_1
+   * - majority_1
+     - inverting majority with its output strip
+     - hapra_maji_1, hapra_ama2_1
+   * - buffer_1
+     - the two S inverters of approximation 2, SN = !CON and S = !SN, on one shared supply node
+     - hapra_ama2_1
+   * - sum4_1
+     - CON = !A, the sum stage of approximation 4 and the S inverter, in one diffusion
+     - hapra_ama4_1
+
+Every gate is one poly column across both diffusions, so each nmos lies under the pmos with the same input. The exception is the second A gate of sum4_1 (MN11), because the sum stage of approximation 4 has one nmos more than pmos. Its poly stops at its contact in the channel, and the pdiff is broken under it by the 0.21 um Activ space.
 
 The inputs run in Metal1 along three rows in the channel between the diffusions: B on the lowest row, CI (C in hapra_maji_1) on the middle one and A on the upper one. A gate contacts its input where the row passes it. A and B gates may stand at the uncontacted pitch of 0.31 um, because their rows are far enough apart for both contact pads. The middle gate of a three-high series stack has no room for its pad at that pitch, so its two neighbours jog 0.14 and 0.03 um aside in the channel. In the carry stage the parallel A and B devices come first, A at the outer gate, so that the B row starts 1.41 um from the left edge of hapra_mafa_1 and leaves room for the CI access bar.
 
@@ -59,16 +165,22 @@ Nets that must cross the input rows are taken in Metal2, which the LEF lists as 
    * - hapra_mafa_1
      - SN
      - from the left sum drains to the right ones over the nmos row
-   * - hapra_maji_1
+   * - hapra_maji_1, hapra_ama2_1
      - n1, p1
      - between the two ends of the carry stage, over each diffusion
+   * - hapra_ama2_1
+     - CON
+     - on a track of its own at y 2.70 um, between the pmos row's contacts and the p1 link, from the CO inverter's gate through the majority stage's output strip to the first S inverter's gate
+   * - hapra_ama4_1
+     - SN
+     - from the sum stage's nmos drain up the column to the left of the CON gate and over to its pmos drain, which takes SN on to the S inverter in Metal1
 
 The pSD bands are given to Magic as the cell property MASKHINTS_PSD, in microns. Magic 8.3.629 applies them when gen/cell.tcl writes the GDS, but saves the property empty in build/mag, so a GDS written later from a reloaded .mag lacks the bands. The GDS must therefore come from gen/cell.tcl.
 
 Pin access
 ----------
 
-The router reaches a Metal1 pin with a Via1 whose Metal1 pad is 0.29 by 0.21 um in the tech LEF, placed on the Metal2 tracks (0.42 um apart in x) and the Metal1 tracks (0.48 um apart in y) or at one of the other points that OpenROAD tries. The three input rows are 0.34 um apart with 0.18 um between them, so the pad fits on no row that has a neighbour on both sides. Every input therefore has a place where its own Metal1 takes the whole pad at 0.18 um from other Metal1 and keeps the via's Metal2 0.21 um from the cell's Metal2: a row with a free band beside it, or an access bar, a rectangle of the input's net at least 0.71 um long (a track pitch plus the pad) and 0.21 um tall. cells/template.tcl holds the rule and gen/paint.tcl refuses a smaller bar.
+The router reaches a Metal1 pin with a Via1 whose Metal1 pad is 0.29 by 0.21 um in the tech LEF, placed on the Metal2 tracks (0.42 um apart in x) and the Metal1 tracks (0.48 um apart in y) or at one of the other points that OpenROAD tries. The three input rows are 0.34 um apart with 0.18 um between them, so the pad fits on no row that has a neighbour on both sides. Every input therefore has a place where its own Metal1 takes the whole pad at 0.18 um from other Metal1 and keeps the via's Metal2 0.21 um from the cell's Metal2: a row with free bands on both sides, because the pad is centred on the row and reaches past it on both, or Metal1 of the input's own at least 0.21 um tall. An access bar is such a rectangle at least 0.71 um long (a track pitch plus the pad), which holds a whole pad on a track at every offset. cells/template.tcl holds the rule and gen/paint.tcl refuses a smaller bar.
 
 .. list-table::
    :header-rows: 1
@@ -94,6 +206,21 @@ The router reaches a Metal1 pin with a Via1 whose Metal1 pad is 0.29 by 0.21 um 
    * - hapra_maji_1
      - C, Y
      - C's own upright pad at the right end of the channel, and the output strip
+   * - hapra_ama2_1
+     - A, B, CI, CO, S
+     - as in hapra_maji_1 for the inputs of the majority stage, and the two output strips
+   * - hapra_ama4_1
+     - A
+     - its row widened down to y 1.270 um over x 1.535 to 2.170 um, and a bar along the B row's height from x 1.535 to 2.850 um
+   * - hapra_ama4_1
+     - B
+     - bar at x 3.030 to 4.585 um, y 1.270 to 1.480 um, from its gate to the S strip under the CI row
+   * - hapra_ama4_1
+     - CI
+     - its row widened up to y 2.160 um over x 3.780 to 4.215 um, between the end of the CON row and the S gate
+   * - hapra_ama4_1
+     - CO, S
+     - the output strips
 
 Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make test`` runs on every built cell. It reads the ihp-sg13g2 platform's tech LEF, make_tracks.tcl and routing layers (Metal2 to Metal5, from its config.mk), and places each cell at the 224 offsets that a row can take against the tracks: 7 x origins of a 0.48 um site against the 0.42 um Metal2 tracks, 8 phases of a 3.78 um row against the 0.48 um Metal1 tracks, and the orientations R0, MX, MY and R180. Every signal pin is connected to a net. The run reads back the access points of every placed instance and the pattern that OpenROAD chose, and a pin fails when it is missing from that pattern or has fewer than two access points in any placement. Each placement is a copy of the macro under a name of its own, so that every access point read back belongs to one instance. The cells are placed apart, so neighbours in a row are not part of this run. The routed block of build step 1d is where they meet.
 
@@ -140,8 +267,48 @@ Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make 
      - Y
      - 3
      - R0, x 0.060, y 0.360
+   * - hapra_ama2_1
+     - A
+     - 3
+     - R0, x 0.120, y 0.420
+   * - hapra_ama2_1
+     - B
+     - 3
+     - R0, x 0.000, y 0.000
+   * - hapra_ama2_1
+     - CI
+     - 3
+     - R0, x 0.000, y 0.000
+   * - hapra_ama2_1
+     - CO
+     - 3
+     - R0, x 0.000, y 0.420
+   * - hapra_ama2_1
+     - S
+     - 3
+     - R0, x 0.060, y 0.420
+   * - hapra_ama4_1
+     - A
+     - 3
+     - R0, x 0.000, y 0.000
+   * - hapra_ama4_1
+     - B
+     - 3
+     - R0, x 0.060, y 0.000
+   * - hapra_ama4_1
+     - CI
+     - 3
+     - R0, x 0.120, y 0.360
+   * - hapra_ama4_1
+     - CO
+     - 3
+     - R0, x 0.120, y 0.000
+   * - hapra_ama4_1
+     - S
+     - 3
+     - R0, x 0.060, y 0.420
 
-Every pin was in the chosen pattern in all 224 placements. The figures come from ``make test`` in the CI run of commit 74ceaa7 on 2026-12-19 (448 instances in 74 s on 8 threads, about 10 core-minutes). CO of hapra_mafa_1 is at the limit of two. The earlier input rows, in which CI ran 0.18 um from A and B over its whole length, are kept as tests/cases/access_old_ci.lef, and the same run gives CI no access point in any placement. Two hand counts check the run: a pin exactly the size of the via pad, boxed in at 0.18 um, admits one position and OpenROAD reports one access point, and the pin 5 nm taller admits the pad flush with either edge and gives two (tests/cases/access_counts.lef). The kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1, run once through the same check while the bars were drawn, had at least three access points on every pin.
+Every pin was in the chosen pattern in all 224 placements. The figures come from ``make test`` in the CI run of commit 4f98ad9 on 2026-12-19 (896 instances of four cells in 135 s on 8 threads, about 18 core-minutes). A first drawing of hapra_ama4_1 had A on its 0.16 um row only, with the CON row 0.18 um above it and free space below, and OpenROAD found no access point on A in 168 of the 224 placements. Each input of hapra_ama4_1 was then given Metal1 of its own at least 0.21 um tall. CO of hapra_mafa_1 is at the limit of two. The earlier input rows, in which CI ran 0.18 um from A and B over its whole length, are kept as tests/cases/access_old_ci.lef, and the same run gives CI no access point in any placement. Two hand counts check the run: a pin exactly the size of the via pad, boxed in at 0.18 um, admits one position and OpenROAD reports one access point, and the pin 5 nm taller admits the pad flush with either edge and gives two (tests/cases/access_counts.lef). The kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1, run once through the same check while the bars were drawn, had at least three access points on every pin.
 
 Width of hapra_mafa_1
 ---------------------
@@ -149,3 +316,8 @@ Width of hapra_mafa_1
 hapra_mafa_1 is 17 sites wide against an aim of 16. Its content needs 8.09 um, with 0.105 um from each outer diffusion to the cell edge, so that two hapra cells keep the 0.21 um Activ space when they abut.
 
 The diffusion is broken twice: between the carry stage and the sum stage, and before the S inverter. Both CON gates must lie outside the span of the three input rows, because their contacts would otherwise fall on a row. That holds for the CO inverter at the left edge and for the sum stage's CON gate at the right end of the sum stage, and it costs the second break, 0.51 um. A layout with one break, where the sum stage shares its supply node with the S inverter, was estimated at 7.56 um, inside 16 sites (7.68 um). In that order the sum stage's CON gate lies inside the span of all three rows, so it would need a fourth contact row, for which the channel has no room, or a Metal2 bridge of one input row over it. That layout was not drawn, and the gap to the aim stays on signoff/pending.
+
+Widths of the approximate cells
+-------------------------------
+
+hapra_ama2_1 and hapra_ama4_1 are 11 sites wide each (5.28 um), and their content needs 5.10 um with the same 0.105 um to each edge. hapra_ama2_1 is the CO inverter, the majority stage on the inverter's supply node, one diffusion break and the two S inverters on a shared supply node. hapra_ama4_1 is the CO inverter, one break and sum4_1, in which the inverter of A shares its supply node with the sum stage and the S inverter shares the other end. Ten sites (4.80 um) would need 0.30 um less in either cell, and no such layout was tried.

@@ -39,7 +39,7 @@ Findings of the design review
      - serious
      - The first CI plan took 64 to 72 minutes on 8 cores and up to 199 on 2.
      - Only hapra_library and the CI study blocks are routed, Icarus runs on structural netlists, the CI study has 20 vectors at tt, and signoff runs beside the study.
-     - CI prints the time of ``make test`` and the cores it had. Routing, Icarus and the study are measured when they exist (build step 1d and the study), and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
+     - CI prints the time of ``make test`` and the cores it had: 241 s on 8 cores for commit 4f98ad9, of which the pin-access run of the four built cells, which the plan's budget leaves out, took 135 s on 8 threads (about 18 core-minutes). Routing, Icarus and the study are measured when they exist (build step 1d and the study), and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
    * - R6
      - serious
      - With an empty HOME no .spiceinit is read and the kit's models fail to load. The kit's own .spiceinit finds the OSDI files through $PDK, which names another kit on these machines.
