@@ -110,7 +110,7 @@ Each approximate netlist in cells/topology.tcl is the mirror adder with devices 
      - MN5, MN6 and MP5 removed, MP9 and MP11 shorted: SN is pulled down by CI & (CON | A & B) and pulled up by !CI | (!CON & !B), which with CON = !A drive it from exactly one rail
      - MN12, MP12, MN13, MP13
 
-For hapra_ama4_1, every way of removing five of the sum stage's fourteen devices, each left open or shorted, was tried with CON = !A by a search run while the cell was drawn. Seven of them drive SN from exactly one rail in every row and give the S column of approximation 4. The one used keeps the mirror's series chain in the pull-down, so the nmos side is one diffusion without a break.
+For hapra_ama4_1, ``python3 doc/probes/ama4_sum_search.py`` tries every way of removing five of the sum stage's fourteen devices, each left open or shorted, with CON = !A. It prints seven netlists that drive SN from exactly one rail in every row and give the S column of approximation 4. The one used (MN5, MN6 and MP5 open, MP9 and MP11 shorted) keeps the mirror's series chain in the pull-down, so the nmos side is one diffusion without a break.
 
 Device sizes
 ------------
