@@ -46,15 +46,21 @@ set wiring(mafa,1) {
     pin S metal1 {*}[strip_box [x sinv.out]]
 }
 
+# pins of the majority leaf: A and B on their rows, the third input on its own upright pad
+proc majority_pins {third} {
+    pin A metal1 {*}[line r3 A]
+    pin B metal1 {*}[line r1 B {} [expr {[pad majority_1.g4] + 0.08}]]
+    set x [pad majority_1.g5]
+    shape metal1 [expr {$x - 0.08}] 1.45 [expr {$x + 0.08}] 2.03
+    pin $third metal1 [expr {$x - 0.08}] 1.45 [expr {$x + 0.08}] 2.03
+}
+
 set recipe(maji,1) {
     leaf majority_1 $margin
 }
 
 set wiring(maji,1) {
-    pin A metal1 {*}[line r3 A]
-    pin B metal1 {*}[line r1 B {} [expr {[pad majority_1.g4] + 0.08}]]
-    shape metal1 [expr {[pad majority_1.g5] - 0.08}] 1.45 [expr {[pad majority_1.g5] + 0.08}] 2.03
-    pin C metal1 [expr {[pad majority_1.g5] - 0.08}] 1.45 [expr {[pad majority_1.g5] + 0.08}] 2.03
+    majority_pins C
     pin Y metal1 {*}[strip_box [x majority_1.y]]
 }
 
@@ -68,11 +74,7 @@ set recipe(ama2,1) {
 }
 
 set wiring(ama2,1) {
-    pin A metal1 {*}[line r3 A]
-    pin B metal1 {*}[line r1 B {} [expr {[pad majority_1.g4] + 0.08}]]
-    set ci [pad majority_1.g5]
-    shape metal1 [expr {$ci - 0.08}] 1.45 [expr {$ci + 0.08}] 2.03
-    pin CI metal1 [expr {$ci - 0.08}] 1.45 [expr {$ci + 0.08}] 2.03
+    majority_pins CI
 
     # CON on a metal2 track of its own over the pmos, below the n1 and p1 links
     set track $geometry(p_track)

@@ -116,26 +116,22 @@ proc gate {name signal row {dx 0.0} args} {
     set length $::rule(gate_length)
 
     # an nmos alone: the poly stops at its pad and the pdiff breaks under it
+    set poly_top $geometry(poly_top)
     if {$only eq "n"} {
         if {$jog ne ""} { error "gate $name: an nmos alone takes no jog" }
-        set top [expr {$y + $half}]
-        if {$top > $geometry(p_bottom) - $::rule(cont_activ) + 1e-6} {
+        set poly_top [expr {$y + $half}]
+        if {$poly_top > $geometry(p_bottom) - $::rule(cont_activ) + 1e-6} {
             error "gate $name: pad on $row is too close to the pdiff for an nmos alone"
         }
-        shape poly $left $geometry(poly_bottom) $right $top
         set inset [expr {$::rule(cont_gate) - $::rule(cont_activ)}]
         lappend ::p_gaps [list [expr {$left - $inset}] [expr {$right + $inset}]]
-        set jog none
     } elseif {$only ne ""} {
         error "gate $name: only takes n"
     }
 
     # a jog moves the gate sideways by DX between Y1 and Y2, clear of a neighbour's pad
-    if {$jog eq "none"} {
-        set reach_left $left
-        set reach_right $right
-    } elseif {$jog eq ""} {
-        shape poly $left $geometry(poly_bottom) $right $geometry(poly_top)
+    if {$jog eq ""} {
+        shape poly $left $geometry(poly_bottom) $right $poly_top
         set reach_left $left
         set reach_right $right
     } else {
