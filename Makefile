@@ -6,12 +6,13 @@ SHELL := /bin/bash
 # variant and drive of every cell that has a recipe
 BUILT := mafa/1 maji/1 ama2/1 ama4/1
 CELLS := $(foreach item,$(BUILT),hapra_$(subst /,_,$(item)))
-VIEWS := cdl lef verilog
+VIEWS := cdl lef verilog lib
+CORNERS := tt,ss
 
-.PHONY: all layout lef cdl verilog views leaves unit access signoff test corners study
+.PHONY: all layout lef cdl extract lib verilog views leaves unit access signoff test corners study
 
-all: layout lef cdl verilog
-	@echo "make: characterisation (Liberty) and routing are not built yet; see signoff/pending"
+all: layout lef cdl lib verilog
+	@echo "make: routing is not built yet; see signoff/pending"
 
 layout:
 	@for item in $(BUILT); do tclsh gen/cell.tcl $${item%/*} $${item#*/} || exit 1; done
@@ -22,7 +23,16 @@ lef: layout
 cdl:
 	tclsh gen/cdl.tcl $(CELLS)
 
-verilog:
+# the netlists that signoff simulates, which the characteriser must use too
+extract: layout
+	signoff extract signoff/hapra.toml
+
+# Liberty at tt and ss; prints its time in core-minutes
+lib: lef extract
+	tclsh char/characterise.tcl $(CORNERS) $(CELLS)
+
+# specify delays come from build/lib/hapra_tt.lib
+verilog: lib
 	tclsh gen/verilog.tcl
 
 # small views for commit; CI never runs this
@@ -31,6 +41,7 @@ views: all
 	cp build/cdl/*.cdl views/cdl/
 	cp build/lef/*.lef views/lef/
 	cp build/verilog/hapra.v views/verilog/
+	cp build/lib/hapra_tt.lib build/lib/hapra_ss.lib views/lib/
 
 # leaves are committed sources; run after editing cells/leaf/stacks.tcl
 leaves:

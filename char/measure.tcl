@@ -126,7 +126,14 @@ proc measure::edge_figures {record edge toggles vdd load} {
     }
     foreach key $need {
         if {![dict exists $record $key]} {
-            set what [expr {[string match *.* $key] ? "[lindex [split $key .] 0] never crosses [lindex [split $key .] 1]%" : "no $key"}]
+            lassign [split $key .] net level
+            if {$level eq ""} {
+                set what "no $key"
+            } elseif {$level eq "end"} {
+                set what "no final value of $net"
+            } else {
+                set what "$net never crosses $level%"
+            }
             error "$edge: $what"
         }
     }
@@ -192,7 +199,7 @@ proc measure::chosen {corners} {
         set worst [dict get $candidates $best]
         foreach {state delay} $candidates {
             if {$state in $picked} continue
-            if {$state eq $best || $delay >= 0.98 * $worst || $worst - $delay <= 0.5e-12} {
+            if {$state eq $best || $worst - $delay <= max(0.02 * abs($worst), 0.5e-12)} {
                 lappend picked $state
             }
         }

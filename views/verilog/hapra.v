@@ -1,4 +1,4 @@
-// written by gen/verilog.tcl from cells/topology.tcl and cells/functions.tcl
+// written by gen/verilog.tcl from cells/topology.tcl, cells/functions.tcl and the specify delays of build/lib/hapra_tt.lib
 `timescale 1ns/1ps
 
 `celldefine
@@ -8,6 +8,18 @@ module hapra_mafa_1 (CO, S, A, B, CI);
 
     assign CO = (A & B) | (A & CI) | (B & CI);
     assign S = A ^ B ^ CI;
+
+    specify
+        if ((B == 1'b0 && CI == 1'b1) || (B == 1'b1 && CI == 1'b0)) (A => CO) = (0.116, 0.143);
+        if ((A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => CO) = (0.114, 0.147);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (CI => CO) = (0.104, 0.130);
+        if ((B == 1'b0 && CI == 1'b0) || (B == 1'b1 && CI == 1'b1)) (A => S) = (0.135, 0.175);
+        if ((B == 1'b0 && CI == 1'b1) || (B == 1'b1 && CI == 1'b0)) (A => S) = (0.219, 0.197);
+        if ((A == 1'b0 && CI == 1'b0) || (A == 1'b1 && CI == 1'b1)) (B => S) = (0.130, 0.173);
+        if ((A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => S) = (0.223, 0.201);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (CI => S) = (0.130, 0.170);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (CI => S) = (0.209, 0.190);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -17,6 +29,12 @@ module hapra_maji_1 (Y, A, B, C);
     input A, B, C;
 
     assign Y = ~((A & B) | (A & C) | (B & C));
+
+    specify
+        if ((B == 1'b0 && C == 1'b1) || (B == 1'b1 && C == 1'b0)) (A => Y) = (0.086, 0.062);
+        if ((A == 1'b0 && C == 1'b1) || (A == 1'b1 && C == 1'b0)) (B => Y) = (0.088, 0.062);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (C => Y) = (0.077, 0.056);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -27,6 +45,15 @@ module hapra_ama2_1 (CO, S, A, B, CI);
 
     assign CO = (A & B) | (A & CI) | (B & CI);
     assign S = ~((A & B) | (A & CI) | (B & CI));
+
+    specify
+        if ((B == 1'b0 && CI == 1'b1) || (B == 1'b1 && CI == 1'b0)) (A => CO) = (0.111, 0.140);
+        if ((A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => CO) = (0.111, 0.143);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (CI => CO) = (0.105, 0.129);
+        if ((B == 1'b0 && CI == 1'b1) || (B == 1'b1 && CI == 1'b0)) (A => S) = (0.174, 0.137);
+        if ((A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => S) = (0.177, 0.137);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (CI => S) = (0.163, 0.131);
+    endspecify
 endmodule
 `endcelldefine
 
@@ -37,5 +64,12 @@ module hapra_ama4_1 (CO, S, A, B, CI);
 
     assign CO = A;
     assign S = CI & (~A | B);
+
+    specify
+        (A => CO) = (0.068, 0.072);
+        if (B == 1'b0 && CI == 1'b1) (A => S) = (0.124, 0.124);
+        if (A == 1'b1 && CI == 1'b1) (B => S) = (0.108, 0.102);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b1)) (CI => S) = (0.121, 0.073);
+    endspecify
 endmodule
 `endcelldefine

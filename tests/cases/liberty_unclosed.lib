@@ -1,0 +1,3 @@
+library (broken) {
+  cell (inv) {
+    area : 1;

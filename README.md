@@ -17,7 +17,7 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 
 ## Use
 
-    make         # layouts, LEF, CDL and Verilog of every built cell under build/
+    make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss) and Verilog under build/
     make test    # unit tests, make, the pin-access run, then signoff run signoff/hapra.toml
 
 model/reference.py holds the intended function of every cell and of the 16-bit ripple-carry blocks, written from the papers' truth tables alone. The project's tests and benches compare against it, and its command line serves them.
@@ -38,17 +38,34 @@ The truth bench, bench/truth.tcl, is run by signoff as one [[bench]] for each bu
 
 A failed ngspice run, a garbled, missing or repeated sample, a sample past the last step, a row that no step visits, a supply sample more than 1 mV from the corner's vdd, a reference that fails or cannot be parsed, and a cell missing from the topology table or the netlist make the bench exit non-zero with no figure.
 
-`make views` copies the small views (CDL, LEF, Verilog) from build/ into views/ for commit, and CI compares the committed copies with the ones it has just built. `make leaves` repaints cells/leaf/*.mag from cells/leaf/stacks.tcl after a leaf is changed.
+## Characterisation
+
+The characteriser, char/characterise.tcl, writes build/lib/hapra_tt.lib and build/lib/hapra_ss.lib from ngspice 45 runs on build/extracted/CELL.spice, the netlists that `signoff extract` writes and signoff simulates. `make lib` runs both.
+
+| corner | models | vdd | temperature |
+|---|---|---|---|
+| tt | mos_tt of cornerMOSlv | 1.20 V | 25 C |
+| ss | mos_ss of cornerMOSlv | 1.08 V | 125 C |
+
+Tables are 7 by 7 on the kit's index values: input transition 18.6 ps to 2.51 ns, and load 1 to 300 fF (1 to 600 fF for a cell of drive 2). Delays are taken at 50% and slews from 20% to 80% of vdd, and the input is a straight ramp whose 20 to 80% time is the table's transition. Each output of each input has one timing arc for each unate sense, with a `when` that lists the side states giving that sense. Every arc holds, at each grid point, the slowest of the side states that were swept for it. These states are chosen from a screen of every side state at the four corners of the table: the slowest at each corner, and every state within 2% or 0.5 ps of it. Internal energy is the supply energy of the edge less the leakage over the run and the load's C V^2 where an output rises, shared equally by the outputs that the edge moves. Pin capacitance is the input's charge over the swing at 18.6 ps and 1 fF, averaged over its side states, and leakage is written for every input state.
+
+Each run folder under build/char holds its own .spiceinit, which sets num_threads=1 and loads the four ihp-sg13g2 OSDI models by full path. A run covers one input under one side state and loops over its points in one ngspice process. Each point stops once the outputs have settled, by a window taken from the screen, and a point whose outputs end more than 2% of vdd from their rails fails the run. The print step, which also bounds ngspice's internal step, is a sixth of the fastest output slew expected at the point, from 1 to 20 ps. Runs share the cores (`nproc` workers), and the characteriser prints the runs and their time in core-minutes. A failed ngspice run, a garbled or missing result, a measure that failed (an output that never crosses a threshold), an input ramp that ends more than 1 mV from its rail and an output that ends short of its rail make the characteriser exit non-zero with no Liberty.
+
+The Liberty header names the corner and holds a digest of the extracted netlists, the characteriser's sources, the kit's model and OSDI files and the ngspice version. gen/verilog.tcl writes a specify block into each module, whose delays are the cell_rise and cell_fall of each arc in build/lib/hapra_tt.lib at 18.6 ps and 6 fF.
+
+## Views
+
+`make views` copies the small views (CDL, LEF, Verilog, Liberty) from build/ into views/ for commit, and CI compares the committed copies with the ones it has just built. `make leaves` repaints cells/leaf/*.mag from cells/leaf/stacks.tcl after a leaf is changed.
 
 ## Tools
 
 | tool | use |
 |---|---|
-| signoff | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, rebuilt views, faults); only a last line SIGNOFF PASS is signed off |
+| signoff | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty and its arcs against ngspice, rebuilt views, faults); only a last line SIGNOFF PASS is signed off |
 | Magic 8.3 with the kit's tech file | layout, GDS and LEF |
 | KLayout and the kit's DRC deck | run by signoff |
 | OpenROAD with OpenROAD-flow-scripts' ihp-sg13g2 platform | pin access of every built cell (check/access.tcl, in `make test`) |
-| ngspice 45 | run by signoff, and later by the characteriser |
+| ngspice 45 | the characteriser (char/), and run by signoff |
 | Icarus Verilog | compile check of the Verilog models in `make test` |
 | tclsh 8.6 with tcltest | generators, project checks and their tests |
 | Python 3.11 with pytest | the reference model and its tests (model/, in `make unit`) |
@@ -64,10 +81,11 @@ The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=i
 | cells/template.tcl | row template and the design rules the generator relies on |
 | cells/leaf/stacks.tcl, cells/leaf/*.mag | hand-placed leaf stacks and the Magic layouts painted from them |
 | cells/floorplan.tcl | recipe of each variant and drive: leaves, flips and wiring |
-| gen/ | writers of the layout (cell.tcl, leaf.tcl, paint.tcl, magic.tcl), LEF, CDL and Verilog |
+| gen/ | writers of the layout (cell.tcl, leaf.tcl, paint.tcl, magic.tcl), LEF, CDL and Verilog, and the Liberty reader of the Verilog writer |
+| char/ | characteriser: arcs from the function, ngspice decks and their measurements, Liberty writer |
 | check/ | switch-level check of the topology table, pin-access run of the LEF in OpenROAD |
 | bench/ | truth bench, run by signoff on the extracted netlists |
 | model/ | reference.py, the intended function of every cell and block, and its pytest tests |
-| views/ | committed CDL, LEF and Verilog |
+| views/ | committed CDL, LEF, Verilog and Liberty |
 | signoff/ | signoff configuration, locked limits and the pending list |
 | tests/ | unit tests (tests/run.tcl), their inputs in tests/cases and planted faults in tests/faults |
