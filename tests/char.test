@@ -52,6 +52,10 @@ test char-1.3 {a record without CO.50 fails although S is complete} -body {
     measure::edge_figures [dict remove $rise CO.50] rise {CO rise S fall} 1.2 10e-15
 } -returnCodes error -match glob -result {rise: CO never crosses 50%}
 
+test char-1.4 {a record without the final value of S fails} -body {
+    measure::edge_figures [dict remove $rise S.end] rise {CO rise S fall} 1.2 10e-15
+} -returnCodes error -match glob -result {rise: no final value of S}
+
 # choice of side states
 test char-2.1 {the greater delay wins in either order} -body {
     list [measure::slowest {{B 0 CI 1} 20e-12 {B 1 CI 0} 30e-12}] \
@@ -85,6 +89,11 @@ test char-2.7 {a state 3% faster than the slowest at every corner is not swept} 
     list [measure::chosen {{a 100e-12 b 97e-12} {a 200e-12 b 194e-12} {a 400e-12 b 388e-12} {a 800e-12 b 776e-12}}] \
         [measure::chosen {{b 97e-12 a 100e-12} {b 194e-12 a 200e-12} {b 388e-12 a 400e-12} {b 776e-12 a 800e-12}}]
 } -result {a a}
+
+test char-2.8 {negative delays: 2% is taken of the magnitude} -body {
+    list [lsort [measure::chosen {{a -100e-12 b -101e-12} {a -100e-12 b -101e-12} {a -100e-12 b -101e-12} {a -100e-12 b -101e-12}}]] \
+        [lsort [measure::chosen {{b -101e-12 a -100e-12} {b -101e-12 a -100e-12} {b -101e-12 a -100e-12} {b -101e-12 a -100e-12}}]]
+} -result {{a b} {a b}}
 
 # ngspice output
 test char-3.1 {a good run gives every number of point 0} -body {
