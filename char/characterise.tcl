@@ -171,8 +171,8 @@ proc char::screen_points {slews loads} {
     set points {}
     foreach slew [list [lindex $slews 0] [lindex $slews end]] {
         foreach load [list [lindex $loads 0] [lindex $loads end]] {
-            set tstop [expr {$::measure::start + [measure::ramp $slew] + 0.4e-9 + $load * 60e3}]
-            set step [expr {$load == [lindex $loads 0] ? 4e-12 : $::measure::print}]
+            set tstop [expr {$::measure::start + [measure::ramp $slew] + 0.4e-9 + $load * 45e3}]
+            set step [expr {$load == [lindex $loads 0] ? 4e-12 : $::measure::coarsest}]
             lappend points [list $slew $load $tstop $tstop $step]
         }
     }
@@ -213,30 +213,53 @@ proc char::settle {figures edge} {
     return $latest
 }
 
-proc char::grid_points {slews loads screen} {
-    set corners [list [lindex $slews 0] [lindex $slews end]]
-    set ends [list [lindex $loads 0] [lindex $loads end]]
+proc char::grid_points {pairs corners ends screen} {
     set points {}
-    foreach slew $slews {
-        foreach load $loads {
-            set point [list $slew $load]
-            set fastest {}
-            foreach edge {rise fall} {
-                set values [lmap index {0 1 2 3} {settle [dict get $screen $index $edge] $edge}]
-                set ramp [measure::ramp $slew]
-                set half [expr {$ramp / 2.0}]
-                set need [expr {$half + [measure::bilinear $slew $load $corners $ends $values]}]
-                lappend point [expr {$::measure::start + max($ramp + 50e-12, 1.2 * $need + 0.1e-9)}]
-                foreach output [dict keys [dict get $screen 0 $edge outputs]] {
-                    set values [lmap index {0 1 2 3} {dict get $screen $index $edge outputs $output slew}]
-                    lappend fastest [measure::bilinear $slew $load $corners $ends $values]
-                }
+    foreach pair $pairs {
+        lassign $pair slew load
+        set point [list $slew $load]
+        set fastest {}
+        foreach edge {rise fall} {
+            set values [lmap index {0 1 2 3} {settle [dict get $screen $index $edge] $edge}]
+            set ramp [measure::ramp $slew]
+            set half [expr {$ramp / 2.0}]
+            set need [expr {$half + [measure::bilinear $slew $load $corners $ends $values]}]
+            lappend point [expr {$::measure::start + max($ramp + 50e-12, 1.2 * $need + 0.1e-9)}]
+            foreach output [dict keys [dict get $screen 0 $edge outputs]] {
+                set values [lmap index {0 1 2 3} {dict get $screen $index $edge outputs $output slew}]
+                lappend fastest [measure::bilinear $slew $load $corners $ends $values]
             }
-            lappend point [measure::step [tcl::mathfunc::min {*}$fastest]]
-            lappend points $point
         }
+        lappend point [measure::step [tcl::mathfunc::min {*}$fastest]]
+        lappend points $point
     }
     return $points
+}
+
+proc char::pairs {slews loads} {
+    set pairs {}
+    foreach slew $slews {
+        foreach load $loads {
+            lappend pairs [list $slew $load]
+        }
+    }
+    return $pairs
+}
+
+# runs of the swept states of one input over the given points
+proc char::sweep {cell corner input pairs kind} {
+    set name [dict get $corner name]
+    set prefix $name,$cell,$input
+    set corners [list [lindex $char::slews 0] [lindex $char::slews end]]
+    set grid [dict get $char::loads [drive $cell]]
+    set ends [list [lindex $grid 0] [lindex $grid end]]
+    dict for {state edges} $::data($prefix,swept) {
+        set points [grid_points $pairs $corners $ends $::data($prefix,[key $state],screen)]
+        set job [job $cell $corner $input $state $points $kind [lsort $edges]]
+        dict set job callback [list char::swept $job]
+        incr ::data($prefix,running)
+        submit $job
+    }
 }
 
 proc char::job {cell corner input side points kind {edges {rise fall}}} {
@@ -306,7 +329,7 @@ proc char::screened {job text} {
                     set candidates {}
                     foreach state [dict get $arc states] {
                         set values [dict get $::data($name,$cell,$input,[key $state],screen) $index $edge outputs $output]
-                        lappend candidates $state [dict get $values delay]
+                        lappend candidates $state [list [dict get $values delay] [dict get $values slew]]
                     }
                     set candidates
                 }]
@@ -323,17 +346,64 @@ proc char::screened {job text} {
     }
 
     set grid [dict get $loads [drive $cell]]
-    dict for {state edges} $swept {
-        set points [grid_points $slews $grid $::data($name,$cell,$input,[key $state],screen)]
-        set next [job $cell $corner $input $state $points grid [lsort $edges]]
-        dict set next callback [list char::swept $next]
-        submit $next
-    }
+    set ::data($name,$cell,$input,swept) $swept
+    set ::data($name,$cell,$input,slews) $slews
+    set ::data($name,$cell,$input,loads) $grid
+    set ::data($name,$cell,$input,running) 0
+    set ::data($name,$cell,$input,bent) 0
+    sweep $cell $corner $input [pairs $slews $grid] grid
 }
 
 proc char::swept {job text} {
-    set key [dict get $job corner name],[dict get $job cell],[dict get $job input],[key [dict get $job side]],grid
-    set ::data($key) [figures $job $text]
+    set corner [dict get $job corner]
+    set cell [dict get $job cell]
+    set input [dict get $job input]
+    set prefix [dict get $corner name],$cell,$input
+    set key $prefix,[key [dict get $job side]],grid
+    dict for {index edges} [figures $job $text] {
+        dict set ::data($key) [lrange [lindex [dict get $job points] $index] 0 1] $edges
+    }
+    if {[incr ::data($prefix,running) -1] || $::data($prefix,bent)} return
+
+    # points halfway into every interval where a table of the input bends sharply
+    set ::data($prefix,bent) 1
+    set slews $::data($prefix,slews)
+    set loads $::data($prefix,loads)
+    set added {slews {} loads {}}
+    set number 0
+    foreach arc $::data([dict get $corner name],$cell,arcs) {
+        if {[dict get $arc input] eq $input} {
+            set tables [tables $cell $corner $number $arc $slews $loads]
+            foreach group {cell_rise rise_transition cell_fall fall_transition} {
+                set rows [dict get $tables $group]
+                foreach row $rows {
+                    foreach interval [measure::bent $loads $row] {
+                        dict lappend added loads $interval
+                    }
+                }
+                for {set column 0} {$column < [llength $loads]} {incr column} {
+                    foreach interval [measure::bent $slews [lmap row $rows {lindex $row $column}]] {
+                        dict lappend added slews $interval
+                    }
+                }
+            }
+        }
+        incr number
+    }
+    set new {}
+    foreach dimension {slews loads} {
+        set index [set $dimension]
+        dict set new $dimension [lmap interval [lsort -integer -unique [dict get $added $dimension]] {
+            expr {([lindex $index $interval] + [lindex $index [expr {$interval + 1}]]) / 2.0}
+        }]
+    }
+    set pairs [concat [pairs [dict get $new slews] [concat $loads [dict get $new loads]]] \
+        [pairs $slews [dict get $new loads]]]
+    set ::data($prefix,slews) [lsort -real [concat $slews [dict get $new slews]]]
+    set ::data($prefix,loads) [lsort -real [concat $loads [dict get $new loads]]]
+    if {[llength $pairs]} {
+        sweep $cell $corner $input $pairs bends
+    }
 }
 
 proc char::code {inputs state} {
@@ -345,8 +415,55 @@ proc char::code {inputs state} {
 }
 
 # liberty view of one cell at one corner from the runs' figures
+# tables of one arc over the given index: at each point, the slowest of its swept states
+proc char::tables {cell corner number arc slews loads} {
+    set name [dict get $corner name]
+    set inputs $::inputs($cell)
+    set input [dict get $arc input]
+    set output [dict get $arc output]
+    set leakage $::data($name,$cell,leakage)
+    set tables {}
+    foreach direction {rise fall} {
+        set states $::data($name,$cell,$number,$direction)
+        set edge [cause [dict get $arc sense] $direction]
+        set delays {}
+        set transitions {}
+        set energies {}
+        foreach slew $slews {
+            set delay_row {}
+            set slew_row {}
+            set energy_row {}
+            foreach load $loads {
+                set point [list $slew $load]
+                set candidates {}
+                foreach state $states {
+                    set values [dict get $::data($name,$cell,$input,[key $state],grid) $point $edge]
+                    lappend candidates $state [dict get $values outputs $output delay]
+                }
+                set state [measure::slowest $candidates]
+                set values [dict get $::data($name,$cell,$input,[key $state],grid) $point $edge]
+                lappend delay_row [dict get $values outputs $output delay]
+                lappend slew_row [dict get $values outputs $output slew]
+
+                # internal energy of the edge, shared by the outputs it toggles
+                set after [dict merge $state [list $input [expr {$edge eq "rise"}]]]
+                set static [lindex $leakage [code $inputs $after]]
+                set internal [expr {[dict get $values supply] - $static * [dict get $values window] - [dict get $values charged]}]
+                lappend energy_row [expr {$internal / [dict size [dict get $values outputs]]}]
+            }
+            lappend delays $delay_row
+            lappend transitions $slew_row
+            lappend energies $energy_row
+        }
+        dict set tables cell_$direction $delays
+        dict set tables ${direction}_transition $transitions
+        dict set tables ${direction}_power $energies
+    }
+    return $tables
+}
+
+# liberty view of one cell at one corner from the runs' figures
 proc char::assemble {cell corner} {
-    variable slews
     variable loads
     set name [dict get $corner name]
     set inputs $::inputs($cell)
@@ -357,46 +474,11 @@ proc char::assemble {cell corner} {
     set number 0
     foreach arc $::data($name,$cell,arcs) {
         set input [dict get $arc input]
-        set output [dict get $arc output]
-        foreach direction {rise fall} {
-            set states $::data($name,$cell,$number,$direction)
-            set edge [cause [dict get $arc sense] $direction]
-            set delays {}
-            set transitions {}
-            set energies {}
-            set index 0
-            foreach slew $slews {
-                set delay_row {}
-                set slew_row {}
-                set energy_row {}
-                foreach load $grid {
-                    set candidates {}
-                    foreach state $states {
-                        set values [dict get $::data($name,$cell,$input,[key $state],grid) $index $edge]
-                        lappend candidates $state [dict get $values outputs $output delay]
-                    }
-                    set state [measure::slowest $candidates]
-                    set values [dict get $::data($name,$cell,$input,[key $state],grid) $index $edge]
-                    lappend delay_row [dict get $values outputs $output delay]
-                    lappend slew_row [dict get $values outputs $output slew]
-
-                    # internal energy of the edge, shared by the outputs it toggles
-                    set after [dict merge $state [list $input [expr {$edge eq "rise"}]]]
-                    set static [lindex $leakage [code $inputs $after]]
-                    set internal [expr {[dict get $values supply] - $static * [dict get $values window] - [dict get $values charged]}]
-                    lappend energy_row [expr {$internal / [dict size [dict get $values outputs]]}]
-                    incr index
-                }
-                lappend delays $delay_row
-                lappend transitions $slew_row
-                lappend energies $energy_row
-            }
-            dict set arc cell_$direction $delays
-            dict set arc ${direction}_transition $transitions
-            dict set arc ${direction}_power $energies
-        }
-        dict set arc slews $slews
-        dict set arc loads $grid
+        set input_slews $::data($name,$cell,$input,slews)
+        set input_loads $::data($name,$cell,$input,loads)
+        set arc [dict merge $arc [tables $cell $corner $number $arc $input_slews $input_loads]]
+        dict set arc slews $input_slews
+        dict set arc loads $input_loads
         lappend arcs $arc
         incr number
     }

@@ -1,6 +1,6 @@
 namespace eval measure {
     variable start 50e-12
-    variable print 20e-12
+    variable coarsest 40e-12
     variable finest 1e-12
 }
 
@@ -190,29 +190,75 @@ proc measure::slowest {candidates} {
     return $best
 }
 
-# side states to sweep for one table: at any of the table's corners, the slowest and every
-# state within 2% or 0.5 ps of it, because a near tie in delay can hide a large difference in slew
+# side states to sweep for one table. At each of the table's corners that is the slowest, and
+# any state within 2% or 0.5 ps of it in delay whose output slew differs from the slowest's by more
+# than 2% and 0.5 ps, because a near tie leaves open which state signoff takes while the slews
+# still differ. A candidate is a state and its delay, or its delay and slew; with no slew, every
+# near tie is swept.
 proc measure::chosen {corners} {
     set picked {}
     foreach candidates $corners {
-        set best [slowest $candidates]
-        set worst [dict get $candidates $best]
-        foreach {state delay} $candidates {
+        set delays {}
+        foreach {state figures} $candidates {
+            lappend delays $state [lindex $figures 0]
+        }
+        set best [slowest $delays]
+        lassign [dict get $candidates $best] worst best_slew
+        foreach {state figures} $candidates {
+            lassign $figures delay slew
             if {$state in $picked} continue
-            if {$state eq $best || $worst - $delay <= max(0.02 * abs($worst), 0.5e-12)} {
+            if {$state eq $best} {
                 lappend picked $state
+                continue
             }
+            if {$worst - $delay > max(0.02 * abs($worst), 0.5e-12)} continue
+            if {$slew ne "" && $best_slew ne "" && abs($slew - $best_slew) <= max(0.02 * abs($best_slew), 0.5e-12)} continue
+            lappend picked $state
         }
     }
     return $picked
 }
 
-# print step, which also bounds ngspice's internal step: a sixth of the fastest output slew,
-# because at 20 ps a 19 ps slew read 24 ps, and never past 20 ps, which keeps slow edges fast
+# print step, which also bounds ngspice's internal step: a tenth of the fastest output slew,
+# because a fixed 20 ps read a 19 ps slew as 24 ps, from 1 to 40 ps
 proc measure::step {slew} {
-    variable print
+    variable coarsest
     variable finest
-    expr {min($print, max($finest, $slew / 6.0))}
+    expr {min($coarsest, max($finest, $slew / 10.0))}
+}
+
+# intervals of a table row where a straight line between the points misses the quadratic
+# through their neighbours, at the interval's middle, by more than 2.5% and 1 ps
+proc measure::bent {index values} {
+    set intervals {}
+    set last [expr {[llength $index] - 1}]
+    for {set interval 0} {$interval < $last} {incr interval} {
+        set x0 [lindex $index $interval]
+        set x1 [lindex $index [expr {$interval + 1}]]
+        set y0 [lindex $values $interval]
+        set y1 [lindex $values [expr {$interval + 1}]]
+        set middle [expr {($x0 + $x1) / 2.0}]
+        set straight [expr {($y0 + $y1) / 2.0}]
+        set miss 0.0
+        foreach first [list [expr {$interval - 1}] $interval] {
+            if {$first < 0 || $first + 2 > $last} continue
+            set curve [quadratic [lrange $index $first [expr {$first + 2}]] [lrange $values $first [expr {$first + 2}]] $middle]
+            set miss [expr {max($miss, abs($curve - $straight))}]
+        }
+        if {$miss > max(0.025 * abs($straight), 1e-12)} {
+            lappend intervals $interval
+        }
+    }
+    return $intervals
+}
+
+# value at x of the parabola through three points
+proc measure::quadratic {xs ys x} {
+    lassign $xs x0 x1 x2
+    lassign $ys y0 y1 y2
+    expr {$y0 * ($x - $x1) * ($x - $x2) / (($x0 - $x1) * ($x0 - $x2))
+        + $y1 * ($x - $x0) * ($x - $x2) / (($x1 - $x0) * ($x1 - $x2))
+        + $y2 * ($x - $x0) * ($x - $x1) / (($x2 - $x0) * ($x2 - $x1))}
 }
 
 # bilinear value inside the box of four corner values, in slew and load

@@ -95,6 +95,13 @@ test char-2.8 {negative delays: 2% is taken of the magnitude} -body {
         [lsort [measure::chosen {{b -101e-12 a -100e-12} {b -101e-12 a -100e-12} {b -101e-12 a -100e-12} {b -101e-12 a -100e-12}}]]
 } -result {{a b} {a b}}
 
+test char-2.9 {a near tie with the same slew is not swept, one whose slew is 5% off is} -body {
+    list [measure::chosen {{a {100e-12 40e-12} b {99e-12 40.5e-12}}}] \
+        [lsort [measure::chosen {{a {100e-12 40e-12} b {99e-12 42e-12}}}]] \
+        [measure::chosen {{b {99e-12 40.5e-12} a {100e-12 40e-12}}}] \
+        [lsort [measure::chosen {{b {99e-12 42e-12} a {100e-12 40e-12}}}]]
+} -result {a {a b} a {a b}}
+
 # ngspice output
 test char-3.1 {a good run gives every number of point 0} -body {
     set results [measure::results [text char_point.out] 1]
@@ -211,9 +218,26 @@ test char-6.5 {bilinear gives each corner and the mean at the centre} -body {
     }]
 } -result {1 2 3 4 2.5}
 
-test char-6.6 {print step at 60, 600 and 3 ps slew} -body {
-    rounded [measure::step 60e-12] [measure::step 600e-12] [measure::step 3e-12]
-} -result {1e-11 2e-11 1e-12}
+test char-6.6 {print step at 60, 390, 410 and 3 ps slew} -body {
+    rounded [measure::step 60e-12] [measure::step 390e-12] [measure::step 410e-12] [measure::step 3e-12]
+} -result {6e-12 3.9e-11 4e-11 1e-12}
+
+# bends
+test char-7.1 {parabola through (0, 0), (1, 1) and (2, 4) at 1.5} -body {
+    measure::quadratic {0 1 2} {0 1 4} 1.5
+} -result 2.25
+
+test char-7.2 {a straight row has no bend} -body {
+    measure::bent {0 1 2 3} {1e-9 2e-9 3e-9 4e-9}
+} -result {}
+
+test char-7.3 {a miss of 2.6% at the first middle adds it, 2.4% does not} -body {
+    list [measure::bent {0 1 2} {0 1e-9 2.104e-9}] [measure::bent {0 1 2} {0 1e-9 2.096e-9}]
+} -result {0 {}}
+
+test char-7.4 {a miss of 0.5 ps, 10% of the straight value, is under the 1 ps floor} -body {
+    measure::bent {0 1 2} {0 10e-12 24e-12}
+} -result {}
 
 # arcs
 test char-7.1 {the exact adder has nine arcs, A to CO under B != CI} -body {
