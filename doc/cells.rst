@@ -89,6 +89,73 @@ The error counts agree with both papers. The transistor counts disagree with the
 
 The papers' text disagrees with their own tables in places, and the tables were followed. In the first paper, Section 2.1.3 writes Sum = Cout for six of eight rows where Table I gives S = !CO, the figure of approximation 3 is captioned as approximation 4, and approximation 4 stands under a heading numbered 2.1.5. The 32-bit study sends the reader to its Tables 2 and 3 for the truth tables, which are in its Table 1.
 
+Timing and pin capacitance
+--------------------------
+
+The Liberty views (views/lib/hapra_tt.lib and views/lib/hapra_ss.lib) are written by char/characterise.tcl from the extracted netlists, and signoff's arcs check simulates each table again at one grid point and finds it within 5% or 2 ps. The table gives, for each output, the slowest cell_rise and cell_fall over its arcs at 96.6 ps input transition and 23.4 fF load (a point of the grid), and the input that gives it. Capacitance is the input's charge over the swing, averaged over its side states, at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - output
+     - rise, tt (ps)
+     - fall, tt (ps)
+     - rise, ss (ps)
+     - fall, ss (ps)
+     - input capacitance, tt (fF)
+   * - hapra_mafa_1
+     - CO
+     - 208.3 from A
+     - 235.5 from B
+     - 317.2 from A
+     - 357.5 from B
+     - A 11.27, B 10.46, CI 8.49
+   * -
+     - S
+     - 303.0 from B
+     - 283.3 from B
+     - 465.0 from A
+     - 440.7 from B
+     -
+   * - hapra_maji_1
+     - Y
+     - 230.5 from B
+     - 171.0 from B
+     - 344.3 from B
+     - 259.6 from B
+     - A 4.65, B 5.34, C 2.97
+   * - hapra_ama2_1
+     - CO
+     - 206.2 from B
+     - 233.2 from B
+     - 312.8 from B
+     - 352.8 from B
+     - A 4.70, B 5.45, CI 2.98
+   * -
+     - S
+     - 254.0 from B
+     - 208.8 from A
+     - 383.5 from B
+     - 322.4 from A
+     -
+   * - hapra_ama4_1
+     - CO
+     - 158.4 from A
+     - 153.5 from A
+     - 229.8 from A
+     - 225.4 from A
+     - A 4.56, B 3.19, CI 5.89
+   * -
+     - S
+     - 211.4 from A
+     - 205.2 from A
+     - 317.8 from CI
+     - 310.2 from A
+     -
+
+The figures were printed by ``tclsh doc/probes/liberty_point.tcl views/lib/hapra_CORNER.lib 0.0966 0.0234`` on the Liberty of commit cac4c7f, which the CI run of that commit rebuilt and found equal to the committed files (the rebuilt check). At this point hapra_ama4_1 is the fastest cell, because CO is A through two inverters, and the S of hapra_ama2_1 rises through one inverter more than its CO.
+
 Derivation from the mirror adder
 --------------------------------
 

@@ -34,27 +34,27 @@ Findings of the design review
      - serious
      - Characterising every side state on full grids needs over 200 core-minutes against a budget of 50.
      - The slowest side state is chosen at the table's corners and alone swept, S and CO share a run, the grid loops in one ngspice process, and the print step stays at 20 ps or more.
-     - Build step 1c: ``make`` prints the characterisation time in core-minutes. Pending as review:R4.
+     - ``make`` prints the characterisation time. The CI run of commit cac4c7f printed "characterise: 187 runs, 15.5 core-minutes in 119 s on 8 workers" for the four built cells at tt and ss, which is 3.9 core-minutes a cell against the 5 a cell of the plan's CI budget (50 core-minutes for ten cells at tt and ss). The screen runs every side state at the four corners of the table. The grid is swept for the slowest state at each corner, and for any state within 2% or 0.5 ps of it in delay whose slew differs from the slowest's by more than 2% and 0.5 ps, because a near tie leaves signoff's choice of state open. The points added where a table bends sharply are run after the grid, for the same states. The print step follows the output slew (see the misses below) and is up to 40 ps on slow edges.
    * - R5
      - serious
      - The first CI plan took 64 to 72 minutes on 8 cores and up to 199 on 2.
      - Only hapra_library and the CI study blocks are routed, Icarus runs on structural netlists, the CI study has 20 vectors at tt, and signoff runs beside the study.
-     - CI prints the time of ``make test`` and the cores it had: 241 s on 8 cores for commit 4f98ad9, of which the pin-access run of the four built cells, which the plan's budget leaves out, took 135 s on 8 threads (about 18 core-minutes). Routing, Icarus and the study are measured when they exist (build step 1d and the study), and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
+     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). Routing, Icarus and the study are measured when they exist (build step 1d and the study), and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
    * - R6
      - serious
      - With an empty HOME no .spiceinit is read and the kit's models fail to load. The kit's own .spiceinit finds the OSDI files through $PDK, which names another kit on these machines.
      - Every run folder gets a .spiceinit that loads the four ihp-sg13g2 OSDI models by full path and sets num_threads=1. The Makefile and .ci/run export PDK=ihp-sg13g2.
-     - CI runs ``make test`` with an empty HOME, and signoff's logic check simulates both built cells at tt and ss there. The project's own ngspice runs start with the characteriser in build step 1c. Pending as review:R6.
+     - CI runs ``make test`` with an empty HOME. The characteriser writes a .spiceinit into each of its run folders under build/char with the four OSDI paths under $PDK_ROOT/ihp-sg13g2 and num_threads=1, and the truth bench does the same in its signoff folder.
    * - R7
      - serious
      - A fault that patches a source is not caught unless its build remakes what signoff reads, and a build that fails counts as a crash.
      - Each layout fault's build remakes only the patched cell, with relative paths, into the paths signoff reads.
-     - The faults check of ``signoff run``: the cut carry node of hapra_mafa_1 (tests/faults/mafa_carry_cut.patch, built by ``tclsh gen/cell.tcl mafa 1``) fails lvs in CI. The swap of A and CI in hapra_ama4_1 (tests/faults/ama4_1_a_ci_swap.patch, built by regenerating its CDL into views/cdl and its layout) passes lvs, because both views are swapped, and fails the truth bench's spec row ama4_1_mismatch_rows (4 rows at tt) and the logic check, as two [[fault]] entries. The halved Liberty delay comes with the Liberty (pending as fault:ama2_1_liberty_delay_halved).
+     - The faults check of ``signoff run``: the cut carry node of hapra_mafa_1 (tests/faults/mafa_carry_cut.patch, built by ``tclsh gen/cell.tcl mafa 1``) fails lvs in CI. The swap of A and CI in hapra_ama4_1 (tests/faults/ama4_1_a_ci_swap.patch, built by regenerating its CDL into views/cdl and its layout) passes lvs, because both views are swapped, and fails the truth bench's spec row ama4_1_mismatch_rows (4 rows at tt) and the logic check, as two [[fault]] entries. The halved Liberty delay (tests/faults/ama2_1_liberty_delay_halved.patch, written by tests/faults/halve_delay.tcl from views/lib/hapra_tt.lib, no build) fails arcs on the A to CO rise table of hapra_ama2_1. With the Liberty in place, the A/CI swap fails the logic check on the Liberty function of CO too.
    * - R8
      - serious
      - A committed ff Liberty that CI does not build breaks the rebuilt check, and a writer that writes the committed path compares a file with itself.
      - Every writer writes under build/, ``make views`` copies into views/, hapra.toml's [[rebuilt]] names the tt and ss Liberty, and hapra_corners.toml has its own for ff.
-     - The rebuilt check of ``signoff run`` compares views/cdl, views/lef and views/verilog with build/ in CI. The Liberty entries come with build step 1c and ``make corners``. Pending as review:R8.
+     - The rebuilt check of ``signoff run`` compares views/cdl, views/lef, views/verilog, views/lib/hapra_tt.lib and views/lib/hapra_ss.lib with the files that CI has just built under build/. The ff entry comes with ``make corners``. Pending as review:R8.
    * - M1
      - minor
      - A pending row for the missing sg13g2_fa_1 either stops signoff or can never be removed.
@@ -64,7 +64,7 @@ Findings of the design review
      - minor
      - A drive-2 table that stops at 300 fF is extrapolated in a block, where the kit's drive-2 loads reach 600 fF.
      - Drive-2 tables use the kit's drive-2 load index.
-     - Build step 3, with the drive-2 cells. Pending as review:M2.
+     - char/characterise.tcl takes the load index from the drive in the cell's name (1 to 300 fF for drive 1, and the kit's 1 to 600 fF for drive 2). No drive-2 cell is drawn until build step 3. Pending as review:M2.
    * - M3
      - minor
      - C V^2 summed over every switched net counts falling nets that draw nothing from VDD.
@@ -84,7 +84,7 @@ Findings of the design review
      - minor
      - ngspice takes two threads by default.
      - num_threads=1 in every run's init and in signoff's [spice] init.
-     - signoff/hapra.toml sets it in [spice] init, which the logic check uses in CI. The characteriser's run folders come with build step 1c. Pending as review:M6.
+     - signoff/hapra.toml sets it in [spice] init, and each run folder of the characteriser and of the truth bench has it in its .spiceinit.
 
 Cases of the second review
 --------------------------
@@ -154,7 +154,7 @@ A block of 32 hapra_mafa_1, 8 hapra_maji_1 and 76 flip-flops stopped in global r
      - minor
      - A change to the characteriser alone rewrites the tt and ss Liberty and leaves hapra_ff.lib with old tables, while the extracted netlists stay the same, so no pending row appears.
      - Each Liberty header holds a digest of its netlists, the characteriser's sources, the model files and the ngspice version, and ``make test`` compares the ff digest with the tt digest.
-     - ``make corners``, after the characteriser (build step 1c). Pending as review:P5 and lib:ff.
+     - The comment of each Liberty header holds the digest (char::digest). The comparison of the ff digest with the tt digest comes with ``make corners``. Pending as review:P5 and lib:ff.
    * - P6
      - minor
      - The routing budget rested on a trial with site-aligned tracks, which no longer holds with the platform's tracks.
@@ -177,3 +177,6 @@ Misses of the project's checks
    * - bench/truth.tcl, first version
      - It stepped each cell once through its eight rows in binary order. An output that no device drives in some row keeps the level of the row before, and did so for the whole 2 ns row at ss and 125 C, so a copy of the hapra_maji_1 netlist with one pull-up removed gave mismatch_rows 0 at tt and ss (only transistor_mismatch caught it).
      - The bench drives a sequence in which every row follows every row, and a row whose readings after different rows disagree reads X. The same netlist (tests/cases/truth_maji_pullup.spice, in test truth-7.14) now gives mismatch_rows 1 at tt and ss.
+   * - char/characterise.tcl, first version
+     - It ran every point with the planned .tran print step of 20 ps, which also bounds ngspice's internal step. signoff's arcs check then failed hapra_ama2_1 at tt on the rise slew of S from B at 174 ps and 1 fF: 21.45 ps in the table against 18.94 ps in ngspice, where 2 ps is allowed. The same point run alone in ngspice gave a slew of 18.8, 19.1, 21.0 and 24.4 ps with print steps of 1, 5, 10 and 20 ps, and a delay within 0.5% at all four.
+     - The print step of each point is a tenth of the fastest output slew that the screen predicts there, from 1 to 40 ps (measure::step, test char-6.6). The arcs check passes every table of the four cells at tt and ss. ``python3 doc/probes/fine_step.py`` reruns one run with a 2 ps step. On the grid of hapra_mafa_1 B under A=0 CI=1 at tt, and that of hapra_ama2_1 CI under A=0 B=1 at ss, the largest difference was 0.11 of the arcs tolerance (CO fall slew 248.8 against 247.5 ps).

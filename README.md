@@ -47,9 +47,9 @@ The characteriser, char/characterise.tcl, writes build/lib/hapra_tt.lib and buil
 | tt | mos_tt of cornerMOSlv | 1.20 V | 25 C |
 | ss | mos_ss of cornerMOSlv | 1.08 V | 125 C |
 
-Tables are 7 by 7 on the kit's index values: input transition 18.6 ps to 2.51 ns, and load 1 to 300 fF (1 to 600 fF for a cell of drive 2). Delays are taken at 50% and slews from 20% to 80% of vdd, and the input is a straight ramp whose 20 to 80% time is the table's transition. Each output of each input has one timing arc for each unate sense, with a `when` that lists the side states giving that sense. Every arc holds, at each grid point, the slowest of the side states that were swept for it. These states are chosen from a screen of every side state at the four corners of the table: the slowest at each corner, and every state within 2% or 0.5 ps of it. Internal energy is the supply energy of the edge less the leakage over the run and the load's C V^2 where an output rises, shared equally by the outputs that the edge moves. Pin capacitance is the input's charge over the swing at 18.6 ps and 1 fF, averaged over its side states, and leakage is written for every input state.
+Tables are 7 by 7 on the kit's index values: input transition 18.6 ps to 2.51 ns, and load 1 to 300 fF (1 to 600 fF for a cell of drive 2). A point is added halfway into an interval where a table bends sharply, that is, where the straight line between two points misses the parabola through them and a neighbour by more than 2.5% and 1 ps at the interval's middle. Every table of one input takes the points added for any of them, so a table can be 9 by 8. Delays are taken at 50% and slews from 20% to 80% of vdd, and the input is a straight ramp whose 20 to 80% time is the table's transition. Each output of each input has one timing arc for each unate sense, with a `when` that lists the side states giving that sense. Every arc holds, at each grid point, the slowest of the side states that were swept for it. These states are chosen from a screen of every side state at the four corners of the table: the slowest at each corner, and any state within 2% or 0.5 ps of it in delay whose output slew differs from the slowest's by more than 2% and 0.5 ps. Internal energy is the supply energy of the edge less the leakage over the run and the load's C V^2 where an output rises, shared equally by the outputs that the edge moves. Pin capacitance is the input's charge over the swing at 18.6 ps and 1 fF, averaged over its side states, and leakage is written for every input state.
 
-Each run folder under build/char holds its own .spiceinit, which sets num_threads=1 and loads the four ihp-sg13g2 OSDI models by full path. A run covers one input under one side state and loops over its points in one ngspice process. Each point stops once the outputs have settled, by a window taken from the screen, and a point whose outputs end more than 2% of vdd from their rails fails the run. The print step, which also bounds ngspice's internal step, is a sixth of the fastest output slew expected at the point, from 1 to 20 ps. Runs share the cores (`nproc` workers), and the characteriser prints the runs and their time in core-minutes. A failed ngspice run, a garbled or missing result, a measure that failed (an output that never crosses a threshold), an input ramp that ends more than 1 mV from its rail and an output that ends short of its rail make the characteriser exit non-zero with no Liberty.
+Each run folder under build/char holds its own .spiceinit, which sets num_threads=1 and loads the four ihp-sg13g2 OSDI models by full path. A run covers one input under one side state and loops over its points in one ngspice process. Each point stops once the outputs have settled, by a window taken from the screen, and a point whose outputs end more than 2% of vdd from their rails fails the run. The print step, which also bounds ngspice's internal step, is a tenth of the fastest output slew expected at the point, from 1 to 40 ps. Runs share the cores (`nproc` workers), and the characteriser prints the runs and their time in core-minutes. A failed ngspice run, a garbled or missing result, a measure that failed (an output that never crosses a threshold), an input ramp that ends more than 1 mV from its rail and an output that ends short of its rail make the characteriser exit non-zero with no Liberty.
 
 The Liberty header names the corner and holds a digest of the extracted netlists, the characteriser's sources, the kit's model and OSDI files and the ngspice version. gen/verilog.tcl writes a specify block into each module, whose delays are the cell_rise and cell_fall of each arc in build/lib/hapra_tt.lib at 18.6 ps and 6 fF.
 
