@@ -302,7 +302,7 @@ proc truth::differ {levels reference nets} {
 # .spiceinit: one thread, and the kit's models by full path unless the header loads them
 proc truth::spiceinit {header root} {
     variable models
-    set lines [list "* written by bench/truth.tcl" "set num_threads=1"]
+    set lines [list "* one thread, and the ihp-sg13g2 OSDI models by full path" "set num_threads=1"]
     foreach model $models {
         set path [file join $root ihp-sg13g2 libs.tech ngspice osdi $model.osdi]
         if {[regexp "osdi\\s+\\S*\\m$model\\.osdi" $header]} continue

@@ -1,3 +1,5 @@
+source [file join [file dirname [file dirname [file normalize [info script]]]] check switch.tcl]
+
 namespace eval arcs {}
 
 # value of a verilog expression over 0/1 inputs
@@ -14,18 +16,7 @@ proc arcs::value {expression state} {
 
 # every assignment of the named inputs, first most significant
 proc arcs::states {inputs} {
-    set count [llength $inputs]
-    set states {}
-    for {set code 0} {$code < (1 << $count)} {incr code} {
-        set state {}
-        set position $count
-        foreach net $inputs {
-            incr position -1
-            dict set state $net [expr {($code >> $position) & 1}]
-        }
-        lappend states $state
-    }
-    return $states
+    switchlevel::vectors $inputs
 }
 
 # liberty and verilog spellings of a set of side states

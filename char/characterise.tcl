@@ -1,5 +1,5 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
-foreach file {cells/topology.tcl cells/functions.tcl char/arcs.tcl char/measure.tcl char/liberty.tcl} {
+foreach file {cells/topology.tcl cells/functions.tcl bench/truth.tcl char/arcs.tcl char/measure.tcl char/liberty.tcl} {
     source [file join $root $file]
 }
 
@@ -15,7 +15,6 @@ namespace eval char {
         1 {1e-15 23.4e-15 39e-15 64.8e-15 108e-15 180e-15 300e-15}
         2 {1e-15 46.8e-15 78e-15 129.6e-15 216e-15 360e-15 600e-15}
     }
-    variable osdi {psp103 psp103_nqs r3_cmc mosvar}
     variable queue {}
     variable running 0
     variable workers 1
@@ -26,17 +25,8 @@ namespace eval char {
 }
 
 proc char::spiceinit {} {
-    variable osdi
     global env
-    set lines [list "* written by char/characterise.tcl" "set num_threads=1"]
-    foreach model $osdi {
-        set path [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice osdi $model.osdi]
-        if {![file readable $path]} {
-            error "no OSDI model $path"
-        }
-        lappend lines "osdi $path"
-    }
-    join $lines \n
+    truth::spiceinit "" $env(PDK_ROOT)
 }
 
 proc char::write {path text} {
@@ -511,7 +501,7 @@ proc char::assemble {cell corner} {
 proc char::digest {cells} {
     global root env
     set files [lmap cell $cells {file join $root build extracted $cell.spice}]
-    foreach file {cells/functions.tcl char/arcs.tcl char/measure.tcl char/liberty.tcl char/characterise.tcl} {
+    foreach file {cells/functions.tcl check/switch.tcl bench/truth.tcl char/arcs.tcl char/measure.tcl char/liberty.tcl char/characterise.tcl} {
         lappend files [file join $root $file]
     }
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
