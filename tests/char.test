@@ -167,6 +167,10 @@ test char-4.3 {an input 0.5 mV short of the rail passes on either edge} -body {
         [catch {measure::edge_figures [dict replace $fall inend 0.0005] fall {CO fall S rise} 1.2 10e-15}]
 } -result {0 0}
 
+test char-4.4 {an input 1.5 mV short of the rail fails} -body {
+    measure::edge_figures [dict replace $rise inend 1.1985] rise {CO rise S fall} 1.2 10e-15
+} -returnCodes error -match glob -result {rise: input ramp ends at 1.1985 V, not at the 1.2 V rail}
+
 # output levels and crossings
 test char-5.1 {CO rising to 1.17 V, 2.5% short, fails} -body {
     measure::edge_figures [dict replace $rise CO.end 1.17] rise {CO rise S fall} 1.2 10e-15
