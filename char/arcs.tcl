@@ -33,12 +33,21 @@ proc arcs::when {states others} {
 }
 
 proc arcs::condition {states others} {
-    if {[llength $states] == (1 << [llength $others])} {
+    verilog [when $states $others]
+}
+
+# verilog condition of a liberty when, a sum of products over pins
+proc arcs::verilog {when} {
+    if {$when eq ""} {
         return {}
     }
-    set terms [lmap state $states {
-        join [lmap net $others {
-            string cat "$net == 1'b" [dict get $state $net]
+    set terms [lmap term [split [string map {" " ""} $when] |] {
+        join [lmap literal [split $term &] {
+            if {[string index $literal 0] eq "!"} {
+                string cat [string range $literal 1 end] " == 1'b0"
+            } else {
+                string cat $literal " == 1'b1"
+            }
         }] " && "
     }]
     if {[llength $terms] == 1} {

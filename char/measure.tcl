@@ -50,6 +50,11 @@ proc measure::edge {point edge input slew load tstop step vdd outputs toggles} {
     return $lines
 }
 
+# an ngspice line that voids the run: an error, a failed measure or an aborted simulation
+proc measure::failure {line} {
+    regexp -nocase {^error\M|failed!$|simulation\(s\) aborted|^fatal} $line
+}
+
 # one ngspice deck: an input under one side state, edges at every listed point
 proc measure::deck {job} {
     dict with job {}
@@ -86,7 +91,7 @@ proc measure::results {text points {edges {rise fall}}} {
     set errors {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp -nocase {^error\M|failed!$|simulation\(s\) aborted|^fatal} $line]} {
+        if {[failure $line]} {
             lappend errors $line
             continue
         }
@@ -299,7 +304,7 @@ proc measure::leakages {text states} {
     set values {}
     foreach line [split $text \n] {
         set line [string trim $line]
-        if {[regexp -nocase {^error\M|failed!$|simulation\(s\) aborted|^fatal} $line]} {
+        if {[failure $line]} {
             error "ngspice: $line"
         }
         if {![string match leakage* $line]} continue

@@ -3,28 +3,12 @@ foreach file $sources {
     source $file
 }
 source gen/liberty.tcl
+source char/arcs.tcl
 
 # specify delays come from the typical Liberty at the first slew of its index and this load
 set library build/lib/hapra_tt.lib
 set specify_slew 0.0186
 set specify_load 0.006
-
-# verilog spelling of a liberty when: sums of products over pins
-proc condition {when} {
-    set terms [lmap term [split [string map {" " ""} $when] |] {
-        join [lmap literal [split $term &] {
-            if {[string index $literal 0] eq "!"} {
-                string cat [string range $literal 1 end] " == 1'b0"
-            } else {
-                string cat $literal " == 1'b1"
-            }
-        }] " && "
-    }]
-    if {[llength $terms] == 1} {
-        return [lindex $terms 0]
-    }
-    join [lmap term $terms {string cat ( $term )}] " || "
-}
 
 # specify lines of one cell from its liberty group
 proc specify {group} {
@@ -45,7 +29,7 @@ proc specify {group} {
             }
             set path "($input => $output) = ([join $delays {, }]);"
             if {$when ne ""} {
-                set path "if ([condition $when]) $path"
+                set path "if ([arcs::verilog $when]) $path"
             }
             lappend lines "        $path"
         }

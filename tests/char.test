@@ -227,19 +227,19 @@ test char-6.6 {print step at 60, 390, 410 and 3 ps slew} -body {
 } -result {6e-12 3.9e-11 4e-11 1e-12}
 
 # bends
-test char-7.1 {parabola through (0, 0), (1, 1) and (2, 4) at 1.5} -body {
+test char-8.1 {parabola through (0, 0), (1, 1) and (2, 4) at 1.5} -body {
     measure::quadratic {0 1 2} {0 1 4} 1.5
 } -result 2.25
 
-test char-7.2 {a straight row has no bend} -body {
+test char-8.2 {a straight row has no bend} -body {
     measure::bent {0 1 2 3} {1e-9 2e-9 3e-9 4e-9}
 } -result {}
 
-test char-7.3 {a miss of 2.6% at the first middle adds it, 2.4% does not} -body {
+test char-8.3 {a miss of 2.6% at the first middle adds it, 2.4% does not} -body {
     list [measure::bent {0 1 2} {0 1e-9 2.104e-9}] [measure::bent {0 1 2} {0 1e-9 2.096e-9}]
 } -result {0 {}}
 
-test char-7.4 {a miss of 0.5 ps, 10% of the straight value, is under the 1 ps floor} -body {
+test char-8.4 {a miss of 0.5 ps, 10% of the straight value, is under the 1 ps floor} -body {
     measure::bent {0 1 2} {0 10e-12 24e-12}
 } -result {}
 
@@ -268,5 +268,9 @@ test char-7.4 {a falling B under A=0 CI=0 toggles nothing in approximation 4} -b
 test char-7.5 {an expression naming an unknown net fails} -body {
     arcs::value {A & D} {A 1 B 0 CI 1}
 } -returnCodes error -match glob -result {'A & D' names a net that is not an input}
+
+test char-7.6 {a liberty when with spaces and an empty one in verilog} -body {
+    list [arcs::verilog "!A & B | A & !B"] [arcs::verilog "CI"] [arcs::verilog ""]
+} -result {{(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)} {CI == 1'b1} {}}
 
 cleanupTests
