@@ -40,6 +40,8 @@ foreach cell $argv {
     set keep 1
     set text [list "# written by gen/lef.tcl from build/mag/$cell.mag"]
     foreach line $lines {
+        # drop the header's NOWIREEXTENSIONATPIN, which LEF 5.6 made obsolete and OpenROAD warns on
+        if {[regexp {^\s*NOWIREEXTENSIONATPIN\M} $line]} continue
         if {[regexp {^\s*LAYER\s+(\S+)\s*;} $line -> layer]} {
             set keep [expr {$layer in {Metal1 Metal2 Via1}}]
         } elseif {[regexp {^\s*(END|PORT|OBS|PIN)\M} $line]} {
