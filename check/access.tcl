@@ -225,13 +225,19 @@ proc access::threads {} {
     return $count
 }
 
-# records {instance pin points chosen} and the run's end, from openroad's output; a
-# placement with no valid pattern gives a record with no pin
+# records {instance pin points chosen}, the run's end and the first message of the LEF
+# parser, from openroad's output; a placement with no valid pattern gives a record with no pin
 proc access::parse {text} {
     set records {}
     set done {}
     set stopped {}
+    set lef {}
     foreach line [split $text \n] {
+        # the code is looked for anywhere in the line, because openroad 26Q2 wraps the
+        # parser's messages (as in [WARNING ODB-0220] WARNING (LEFPARS-2008): ...)
+        if {$lef eq {} && [regexp {^\[(?:WARNING|ERROR) .*\mLEFPARS-\d+} $line]} {
+            set lef $line
+        }
         if {[regexp {^\[ERROR DRT-0073\] No access point for (\S+)/(\S+) \(} $line -> instance pin]} {
             lappend records [list $instance $pin 0 0]
         } elseif {[regexp {^\[WARNING DRT-0087\] No valid pattern for unique instance ([^,\s]+),} $line -> instance]} {
@@ -248,7 +254,7 @@ proc access::parse {text} {
             if {$stopped eq {}} { set stopped $line }
         }
     }
-    return [list $records $done $stopped]
+    return [list $records $done $stopped $lef]
 }
 
 proc access::note {table key placement} {
@@ -358,7 +364,7 @@ proc access::main {arguments} {
         puts stderr "access: $parsed"
         return 1
     }
-    lassign $parsed records done stopped
+    lassign $parsed records done stopped lef
 
     set judged {}
     foreach record $records {
@@ -380,12 +386,18 @@ proc access::main {arguments} {
     if {[llength $lines]} { puts [join $lines \n] }
 
     set seconds [expr {([clock milliseconds] - $start) / 1000.0}]
+    if {$lef ne {}} {
+        puts "access: the LEF parser reported $lef (see $log)"
+    }
     if {$stopped ne {}} {
         puts "access: openroad stopped with $stopped, so only what it named is judged (see $log)"
         return 1
     }
     if {$failed || $done ne [dict size $map]} {
         puts "access: openroad ended before judging every placement (see $log): $message"
+        return 1
+    }
+    if {$lef ne {}} {
         return 1
     }
     puts [format "access: %d instances judged in %.0f s on %d threads" $done $seconds [threads]]

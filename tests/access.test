@@ -85,18 +85,27 @@ test access-3.1 {openroad's records, its no-point and no-pattern messages} -body
         {access pin x__0 A 4 1}
         {access stopped: DRT-0073}
     } \n]
-} -result {{{x__3 CI 0 0} {x__5 {} 0 0} {x__0 A 4 1}} {} DRT-0073}
+} -result {{{x__3 CI 0 0} {x__5 {} 0 0} {x__0 A 4 1}} {} DRT-0073 {}}
 
 test access-3.2 {a finished run gives its count, and an error line is kept as the stop} -body {
     access::parse [join {
         {[ERROR ODB-0292] LEF data from x.lef is discarded due to errors}
         {access done 6}
     } \n]
-} -result {{} 6 {[ERROR ODB-0292] LEF data from x.lef is discarded due to errors}}
+} -result {{} 6 {[ERROR ODB-0292] LEF data from x.lef is discarded due to errors} {}}
 
 test access-3.3 {a record that does not parse is an error} -body {
     access::parse "access pin x__0 A four 1"
 } -returnCodes error -result {unparsed line from openroad: access pin x__0 A four 1}
+
+test access-3.4 {the first message of the LEF parser is kept, wrapped by openroad or bare} -body {
+    list [lindex [access::parse [join {
+        {[WARNING ODB-0220] WARNING (LEFPARS-2008): NOWIREEXTENSIONATPIN statement is obsolete in version 5.6 or later.}
+        {The NOWIREEXTENSIONATPIN statement will be ignored. See file x.lef at line 3.}
+        {[WARNING ODB-0219] Error: ERROR (LEFPARS-1): Lef parser has encountered an error in file x.lef at line 17, on token 1.6O0.}
+        {access done 6}
+    } \n]] 3] [lindex [access::parse "\[WARNING LEFPARS-2008\] NOWIREEXTENSIONATPIN is obsolete in 5.6 or later\naccess done 6"] 3]
+} -result {{[WARNING ODB-0220] WARNING (LEFPARS-2008): NOWIREEXTENSIONATPIN statement is obsolete in version 5.6 or later.} {[WARNING LEFPARS-2008] NOWIREEXTENSIONATPIN is obsolete in 5.6 or later}}
 
 test access-4.1 {the old input rows of hapra_mafa_1 leave CI with no access point} -body {
     lassign [case old_ci] code lines
@@ -143,6 +152,11 @@ test access-5.6 {no FLOW_HOME} -body {
         set env(FLOW_HOME) $saved
     }
 } -result {1 {{access: FLOW_HOME is not set}}}
+
+test access-5.7 {a header with NOWIREEXTENSIONATPIN fails on the LEF parser's warning, though its cell passes} -body {
+    lassign [case nowire] code lines
+    list $code [lsearch -all -inline $lines {hapra_case_2: *}] [lindex $lines end]
+} -match glob -result {1 {{hapra_case_2: pass, 224 placements}} {access: the LEF parser reported *LEFPARS-2008*NOWIREEXTENSIONATPIN*}}
 
 file delete -force $scratch
 cleanupTests
