@@ -64,7 +64,7 @@ The Liberty header names the corner and holds a digest of the extracted netlists
 | signoff | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty and its arcs against ngspice, rebuilt views, faults); only a last line SIGNOFF PASS is signed off |
 | Magic 8.3 with the kit's tech file | layout, GDS and LEF |
 | KLayout and the kit's DRC deck | run by signoff |
-| OpenROAD with OpenROAD-flow-scripts' ihp-sg13g2 platform | pin access of every built cell (check/access.tcl, in `make test`) |
+| OpenROAD with OpenROAD-flow-scripts' ihp-sg13g2 platform | pin access of every built cell (check/access.tcl, in `make test`). A warning from OpenROAD's LEF parser fails the run. |
 | ngspice 45 | the characteriser (char/), and run by signoff |
 | Icarus Verilog | compile check of the Verilog models in `make test` |
 | tclsh 8.6 with tcltest | generators, project checks and their tests |
