@@ -323,16 +323,15 @@ proc char::screened {job text} {
                     }
                     set candidates
                 }]
-                set picked [measure::chosen $corners]
-                set ::data($name,$cell,$number,$direction) $picked
-                foreach state $picked {
-                    if {![dict exists $swept $state] || $edge ni [dict get $swept $state]} {
-                        dict lappend swept $state $edge
-                    }
-                }
+                set ::data($name,$cell,$number,$direction) [measure::chosen $corners]
             }
         }
         incr number
+    }
+
+    # every side state is swept on both edges, because each has its own energy tables
+    foreach state [sides $::data($name,$cell,arcs) $input] {
+        dict set swept $state {fall rise}
     }
 
     set grid [dict get $loads [drive $cell]]
@@ -404,25 +403,20 @@ proc char::code {inputs state} {
     return $code
 }
 
-# liberty view of one cell at one corner from the runs' figures
 # tables of one arc over the given index: at each point, the slowest of its swept states
 proc char::tables {cell corner number arc slews loads} {
     set name [dict get $corner name]
-    set inputs $::inputs($cell)
     set input [dict get $arc input]
     set output [dict get $arc output]
-    set leakage $::data($name,$cell,leakage)
     set tables {}
     foreach direction {rise fall} {
         set states $::data($name,$cell,$number,$direction)
         set edge [cause [dict get $arc sense] $direction]
         set delays {}
         set transitions {}
-        set energies {}
         foreach slew $slews {
             set delay_row {}
             set slew_row {}
-            set energy_row {}
             foreach load $loads {
                 set point [list $slew $load]
                 set candidates {}
@@ -434,20 +428,49 @@ proc char::tables {cell corner number arc slews loads} {
                 set values [dict get $::data($name,$cell,$input,[key $state],grid) $point $edge]
                 lappend delay_row [dict get $values outputs $output delay]
                 lappend slew_row [dict get $values outputs $output slew]
-
-                # internal energy of the edge, shared by the outputs it toggles
-                set after [dict merge $state [list $input [expr {$edge eq "rise"}]]]
-                set static [lindex $leakage [code $inputs $after]]
-                set internal [expr {[dict get $values supply] - $static * [dict get $values window] - [dict get $values charged]}]
-                lappend energy_row [expr {$internal / [dict size [dict get $values outputs]]}]
             }
             lappend delays $delay_row
             lappend transitions $slew_row
-            lappend energies $energy_row
         }
         dict set tables cell_$direction $delays
         dict set tables ${direction}_transition $transitions
-        dict set tables ${direction}_power $energies
+    }
+    return $tables
+}
+
+# internal energy tables of one input and output under one side state. An edge's energy is
+# the supply energy less the leakage over the run and the load's C V^2 where an output
+# rises, shared equally by the outputs that the edge moves.
+proc char::energies {cell corner input output state slews loads} {
+    set name [dict get $corner name]
+    set inputs $::inputs($cell)
+    set leakage $::data($name,$cell,leakage)
+    set tables {}
+    foreach direction {rise fall} {
+        set edge {}
+        foreach candidate {rise fall} {
+            set toggles [arcs::edges $input $candidate $state $::function($cell)]
+            if {[dict exists $toggles $output] && [dict get $toggles $output] eq $direction} {
+                set edge $candidate
+            }
+        }
+        if {$edge eq ""} {
+            error "$cell: no edge of $input moves $output to $direction under [key $state]"
+        }
+        set after [dict merge $state [list $input [expr {$edge eq "rise"}]]]
+        set static [lindex $leakage [code $inputs $after]]
+        set grid $::data($name,$cell,$input,[key $state],grid)
+        set rows {}
+        foreach slew $slews {
+            set row {}
+            foreach load $loads {
+                set values [dict get $grid [list $slew $load] $edge]
+                set internal [expr {[dict get $values supply] - $static * [dict get $values window] - [dict get $values charged]}]
+                lappend row [expr {$internal / [dict size [dict get $values outputs]]}]
+            }
+            lappend rows $row
+        }
+        dict set tables ${direction}_power $rows
     }
     return $tables
 }
@@ -473,6 +496,22 @@ proc char::assemble {cell corner} {
         incr number
     }
 
+    # one internal power group for each input, output and side state that moves the output
+    set powers {}
+    dict for {output expression} $::function($cell) {
+        foreach input $inputs {
+            set others [lsearch -all -inline -not -exact $inputs $input]
+            set input_slews $::data($name,$cell,$input,slews)
+            set input_loads $::data($name,$cell,$input,loads)
+            foreach state [arcs::states $others] {
+                if {![dict exists [arcs::edges $input rise $state $::function($cell)] $output]} continue
+                lappend powers [dict merge [dict create input $input output $output \
+                    when [arcs::when [list $state] $others] slews $input_slews loads $input_loads] \
+                    [energies $cell $corner $input $output $state $input_slews $input_loads]]
+            }
+        }
+    }
+
     # pin capacitance at the fastest slew and least load, over the input's side states
     set pins {}
     foreach input $inputs {
@@ -494,7 +533,7 @@ proc char::assemble {cell corner} {
     set states [arcs::states $inputs]
     dict create name $cell area [area $cell] footprint [family $cell] \
         leakage [lmap state $states watts $leakage {list [arcs::when [list $state] [dict keys $state]] $watts}] \
-        inputs $pins outputs $outputs min_load [lindex $grid 0] max_load [lindex $grid end] arcs $arcs
+        inputs $pins outputs $outputs min_load [lindex $grid 0] max_load [lindex $grid end] arcs $arcs powers $powers
 }
 
 # digest of what the tables depend on: netlists, these sources, the models and ngspice

@@ -75,6 +75,7 @@ proc liberty::header {name corner slews loads digest} {
 
 # cell: dict of name area footprint leakage (list of {when watts}) inputs (pin -> {rise fall})
 # outputs (pin -> function) max_load arcs (list of dicts with input output sense when slews loads tables)
+# powers (list of dicts with input output when slews loads rise_power fall_power)
 proc liberty::cell {cell} {
     dict with cell {}
     set values [lmap item $leakage {lindex $item 1}]
@@ -103,14 +104,12 @@ proc liberty::cell {cell} {
             }
             lappend lines "      \}"
         }
-        foreach arc $arcs {
-            if {[dict get $arc output] ne $pin} continue
-            lappend lines "      internal_power () \{" "        related_pin : \"[dict get $arc input]\";"
-            if {[dict get $arc when] ne ""} {
-                lappend lines "        when : \"[dict get $arc when]\";"
-            }
+        foreach power $powers {
+            if {[dict get $power output] ne $pin} continue
+            lappend lines "      internal_power () \{" "        related_pin : \"[dict get $power input]\";" \
+                "        when : \"[dict get $power when]\";"
             foreach group {rise_power fall_power} {
-                lappend lines {*}[table $group energy_7x7 [dict get $arc slews] [dict get $arc loads] [dict get $arc $group] pj 8]
+                lappend lines {*}[table $group energy_7x7 [dict get $power slews] [dict get $power loads] [dict get $power $group] pj 8]
             }
             lappend lines "      \}"
         }

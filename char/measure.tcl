@@ -41,9 +41,13 @@ proc measure::edge {point edge input slew load tstop step vdd outputs toggles} {
         lappend lines "meas tran m_${name}end find v($output) at=$last"
         lappend keys $output.end m_${name}end
     }
-    lappend lines "meas tran m_qvdd integ i(vsupply) from=[number $start] to=[number $tstop]" \
-        "meas tran m_qin integ i(vin) from=[number $start] to=[number $tstop]"
-    lappend keys qvdd m_qvdd qin m_qin
+    # meas integ read 0.15% low at a 15 ps step, which is 0.08 fJ of internal energy under a
+    # 39 fF load, so the charges come from the trapezoid of every time point
+    foreach {key source} {qvdd vsupply qin vin} {
+        lappend lines "let q_$key = integ(i($source))" "meas tran m_${key}start find q_$key at=[number $start]" \
+            "let m_$key = q_$key\[length(q_$key) - 1\] - m_${key}start"
+        lappend keys $key m_$key
+    }
     foreach {key vector} $keys {
         lappend lines "echo \"result $point $edge $key \$&$vector\""
     }

@@ -273,4 +273,39 @@ test char-7.6 {a liberty when with spaces and an empty one in verilog} -body {
     list [arcs::verilog "!A & B | A & !B"] [arcs::verilog "CI"] [arcs::verilog ""]
 } -result {{(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)} {CI == 1'b1} {}}
 
+# energy tables of one side state
+source char/characterise.tcl
+
+proc energy_case {} {
+    set ::data(tt,hapra_ama4_1,leakage) {0 100e-9 0 0 0 200e-9 0 0}
+    set ::data(tt,hapra_ama4_1,A,B0_CI1,grid) {
+        {1e-10 1e-14} {
+            rise {supply 40e-15 window 1e-9 charged 14.4e-15 outputs {CO {} S {}}}
+            fall {supply 30e-15 window 1e-9 charged 14.4e-15 outputs {CO {} S {}}}
+        }
+    }
+}
+
+test char-9.1 {A of approximation 4 under B=0 CI=1: each edge's energy halved, tables by the output's edge} -body {
+    energy_case
+    set corner {name tt}
+    set co [char::energies hapra_ama4_1 $corner A CO {B 0 CI 1} 1e-10 1e-14]
+    set s [char::energies hapra_ama4_1 $corner A S {B 0 CI 1} 1e-10 1e-14]
+    list [rounded [lindex [dict get $co rise_power] 0 0] [lindex [dict get $co fall_power] 0 0]] \
+        [rounded [lindex [dict get $s rise_power] 0 0] [lindex [dict get $s fall_power] 0 0]]
+} -result {{1.27e-14 7.75e-15} {7.75e-15 1.27e-14}}
+
+test char-9.2 {a state under which the input does not move the output fails} -body {
+    energy_case
+    char::energies hapra_ama4_1 {name tt} A S {B 1 CI 1} 1e-10 1e-14
+} -returnCodes error -result {hapra_ama4_1: no edge of A moves S to rise under B1_CI1}
+
+test char-9.3 {one group for each input, output and side state that moves it} -body {
+    set text [join [liberty::cell [dict create name x area 1 footprint x leakage {{A 1e-12} {!A 2e-12}} inputs {} \
+        outputs {Y A} min_load 1e-15 max_load 3e-13 arcs {} \
+        powers [list [dict create input A output Y when !B slews 1e-10 loads 1e-14 rise_power {{1e-15}} fall_power {{2e-15}}] \
+            [dict create input A output Y when B slews 1e-10 loads 1e-14 rise_power {{3e-15}} fall_power {{4e-15}}]]]] \n]
+    list [regexp -all {internal_power} $text] [regexp -all -inline {when : "[^"]*"} $text]
+} -result {2 {{when : "A"} {when : "!A"} {when : "!B"} {when : "B"}}}
+
 cleanupTests

@@ -1,5 +1,6 @@
 # writes tests/faults/ama2_1_liberty_delay_halved.patch against views/lib/hapra_tt.lib;
 # run it after `make views` whenever the committed Liberty changes
+source [file join [file dirname [info script]] liberty_patch.tcl]
 set library views/lib/hapra_tt.lib
 set cell hapra_ama2_1
 set output tests/faults/ama2_1_liberty_delay_halved.patch
@@ -28,21 +29,11 @@ if {$table < 0} {
 }
 
 # every value row of that table, halved
-set changed $lines
+if {[catch {fault::rows $lines $table {::tcl::mathop::* 0.5}} changed]} {
+    puts stderr "halve_delay: $changed"
+    exit 1
+}
 set related ""
-set number [expr {$table + 1}]
-while {![string match "*values (*" [lindex $lines $number]]} {
-    incr number
-}
-for {incr number} {![string match "*);*" [lindex $lines $number]]} {incr number} {
-    set line [lindex $lines $number]
-    if {![regexp {^(\s*")([^"]*)(".*)$} $line -> head values tail]} {
-        puts stderr "halve_delay: unread table line '$line'"
-        exit 1
-    }
-    set halves [lmap value [split [string map {" " ""} $values] ,] {format %.6g [expr {$value / 2.0}]}]
-    lset changed $number "$head[join $halves {, }]$tail"
-}
 set pin ""
 for {set number $table} {$number > 0} {incr number -1} {
     set line [lindex $lines $number]
@@ -52,24 +43,12 @@ for {set number $table} {$number > 0} {incr number -1} {
     if {[regexp {^\s*pin \((\S+)\)} $line -> pin]} break
 }
 
-set copy [file join [expr {[info exists env(TMPDIR)] ? $env(TMPDIR) : "/tmp"}] halve_delay-[pid].lib]
-set channel [open $copy w]
-puts -nonewline $channel [join $changed \n]
-close $channel
-# diff exits 1 when the files differ, which exec reports after the output
-catch {exec diff -u --label a/$library --label b/$library $library $copy} diff
-regsub {\nchild process exited abnormally$} $diff {} diff
-file delete $copy
-if {![string match "--- a/*" $diff]} {
-    puts stderr "halve_delay: diff failed ($diff)"
+set header "Deliberate test bug: every entry of the first cell_rise table of $cell
+(the arc from $related to $pin) in the committed typical Liberty is halved, so the table
+no longer matches ngspice on the extracted cell.
+Written by tests/faults/halve_delay.tcl from $library."
+if {[catch {fault::write $library $changed $output $header} message]} {
+    puts stderr "halve_delay: $message"
     exit 1
 }
-
-set channel [open $output w]
-puts $channel "Deliberate test bug: every entry of the first cell_rise table of $cell"
-puts $channel "(the arc from $related to $pin) in the committed typical Liberty is halved, so the table"
-puts $channel "no longer matches ngspice on the extracted cell."
-puts $channel "Written by tests/faults/halve_delay.tcl from $library.\n"
-puts $channel $diff
-close $channel
 puts $output
