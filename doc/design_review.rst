@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor), the three cases of a second review of the plan (C1 to C3), the review of the first amendments (P1 to P6) and the misses of the project's own checks. For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
+This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor), the three cases of a second review of the plan (C1 to C3), the reviews of the first and second amendments (P1 to P6, Q1 to Q5) and the misses of the project's own checks. For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
 
 Findings of the design review
 -----------------------------
@@ -161,6 +161,46 @@ A block of 32 hapra_mafa_1, 8 hapra_maji_1 and 76 flip-flops stopped in global r
      - One block is timed again after the pin repair, and the budget row stays pending until then.
      - Build step 1d. Pending as review:P6.
 
+Review of the second amendments
+-------------------------------
+
+Three probes of the landed step-1 cells led to the second amendments: a routed block of the four cells, a chain of extracted carries against the kit-gate adder, and a Liberty whose rise_power tables of hapra_ama4_1 CO from A were scaled by 1.25, which signoff passed. One reviewer read the amendments.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - Q1
+     - serious
+     - The A to CO table of hapra_ama4_1 had no ``when``, and its four side states differ in delay by well under 1%. Under B=0 CI=1 the A edge also moves S, and its energy is halved between the outputs. A bench written apart cannot know which state the characteriser took, so a correct Liberty could fail 10% or a 1.25 scaling could pass.
+     - The Liberty has one internal_power group for each side state with a ``when`` that names it, and an edge's energy is split equally among the outputs it moves. The energy bench simulates exactly the state that each ``when`` names.
+     - char/characterise.tcl (char::energies) and bench/energy.tcl, run by signoff at tt and ss with the rows NAME_energy_deviation and NAME_leakage_deviation. The fault ama4_1_energy_scaled fails ama4_1_energy_deviation. Tests energy-1.2 to 1.8 (a missing group, a group that moves no output, two groups for one state, a missing leakage state) and energy-5.4 (an energy halved between two outputs).
+   * - Q2
+     - serious
+     - The drive-2 aim held at tt and ss, but the ripple bench ran at tt only and was no signoff bench, so a drive-2 cell at 0.95 at ss would pass every check.
+     - The ripple bench runs at tt and ss in ``make test``, and a drive-2 cell above 0.9 at either corner stands on signoff/pending with its ratio.
+     - Build step 3. Pending as review:Q2.
+   * - Q3
+     - serious
+     - The carry of the kit-gate adder ripples through sg13g2_a21o_1, and the plan did not say which pin takes CI. With CI on A1, the faster pin, the two-finger point reads 0.86 and 0.95, not 0.82 and 0.89.
+     - CI goes to A1 of the a21o and B of the sum's xor2 in the ripple bench and in rca16_kit alike, and the cell report gives the CI capacitance and carry energy that the sizing costs.
+     - Build steps 1d and 3. Pending as review:Q3.
+   * - Q4
+     - serious
+     - A C V^2 source on one rising output of a positive-unate arc gives the same 14.4 fJ when rise and fall are labelled by the input edge, or when C V^2 is subtracted on a falling output too.
+     - The probe runs on S of hapra_mafa_1 from A with B unequal to CI, a negative-unate arc, on both output edges.
+     - bench/energy.tcl ``--probe A S`` with the rows mafa_1_cv2_rise (12.96 to 15.84 fJ), mafa_1_cv2_fall (at most 1.4 fJ) and mafa_1_cv2_internal (at most 3.6 fJ) at tt. The fault energy_labels_by_input_edge, which takes the input edge for the output edge, fails mafa_1_cv2_rise. Tests energy-2.1 and 2.2 (S falls as A rises under B=0 CI=1) and energy-7.1 (the figures with unequal edges in both orders).
+   * - Q5
+     - minor
+     - With four approximate variants built, CI routes hapra_library and six study blocks, not five, so the routing budget was short by about a minute on 8 cores.
+     - The budget counts seven routed blocks at 6 to 9 core-minutes each.
+     - Build step 1d and the study. Pending as review:Q5.
+
 Misses of the project's checks
 ------------------------------
 
@@ -180,3 +220,12 @@ Misses of the project's checks
    * - char/characterise.tcl, first version
      - It ran every point with the planned .tran print step of 20 ps, which also bounds ngspice's internal step. signoff's arcs check then failed hapra_ama2_1 at tt on the rise slew of S from B at 174 ps and 1 fF: 21.45 ps in the table against 18.94 ps in ngspice, where 2 ps is allowed. The same point run alone in ngspice gave a slew of 18.8, 19.1, 21.0 and 24.4 ps with print steps of 1, 5, 10 and 20 ps, and a delay within 0.5% at all four.
      - The print step of each point is a tenth of the fastest output slew that the screen predicts there, from 1 to 40 ps (measure::step, test char-6.6). The arcs check passes every table of the four cells at tt and ss. ``python3 doc/probes/fine_step.py`` reruns one run with a 2 ps step. On the grid of hapra_mafa_1 B under A=0 CI=1 at tt, and that of hapra_ama2_1 CI under A=0 B=1 at ss, the largest difference was 0.11 of the arcs tolerance (CO fall slew 248.8 against 247.5 ps).
+   * - the project's energy and leakage (no own check)
+     - A probe recorded in the architecture (section Characterisation) scaled every entry of the rise_power table of hapra_ama4_1 CO from A by 1.25, in build/lib and views/lib alike, and ``signoff run`` still ended SIGNOFF OPEN, because signoff's arcs check holds only the sum of rise and fall energy of one group an output within a factor of 1.35 and leaves energy and leakage to the project.
+     - bench/energy.tcl holds every internal_power table at 174 ps and 39 fF and every leakage state within 10%. The same scaling, now of the four rise_power tables of CO from A, is the fault ama4_1_energy_scaled and fails ama4_1_energy_deviation.
+   * - char/measure.tcl, energy by ``meas tran ... integ``
+     - The first run of the energy bench put S of hapra_mafa_1 from A under B=0 CI=0 at tt, rising, at 0.832 fJ against 0.753 fJ in the table (10.5%). The same deck with the characteriser's 15 ps print step gave a supply charge of 47.419 fC by ``meas integ`` and 47.494 fC by the trapezoid over the same time points, against 47.490 fC at a 0.2 ps step. ``meas integ`` read 47.091 fC at a 40 ps step.
+     - The characteriser takes the supply and input charges from ngspice's ``integ`` function, the trapezoid over every time point, which gave 47.495 fC at a 40 ps step. The same point of the rebuilt Liberty reads 0.842 fJ, and the energy bench passes every table of the four cells at tt and ss.
+   * - gen/lef.tcl and check/access.tcl
+     - OpenROAD warned on each of the four LEF files (LEFPARS-2008, NOWIREEXTENSIONATPIN is obsolete), and the pin-access run, which reads them, passed.
+     - gen/lef.tcl drops the statement, and the pin-access run fails on any message of OpenROAD's LEF parser. tests/cases/access_nowire.lef holds the statement and fails (test access-5.7).
