@@ -236,14 +236,14 @@ proc char::pairs {slews loads} {
     return $pairs
 }
 
-# runs of the swept states of one input over the given points
-proc char::sweep {cell corner input pairs kind} {
+# runs of the given states of one input, each on its edges, over the given points
+proc char::sweep {cell corner input states pairs kind} {
     set name [dict get $corner name]
     set prefix $name,$cell,$input
     set corners [list [lindex $char::slews 0] [lindex $char::slews end]]
     set grid [dict get $char::loads [drive $cell]]
     set ends [list [lindex $grid 0] [lindex $grid end]]
-    dict for {state edges} $::data($prefix,swept) {
+    dict for {state edges} $states {
         set points [grid_points $pairs $corners $ends $::data($prefix,[key $state],screen)]
         set job [job $cell $corner $input $state $points $kind [lsort $edges]]
         dict set job callback [list char::swept $job]
@@ -308,7 +308,7 @@ proc char::screened {job text} {
     if {[incr ::data($name,$cell,$input,waiting) -1]} return
 
     # side states of each arc and output edge, chosen at the corners of the table
-    set swept {}
+    set timed {}
     set number 0
     foreach arc $::data($name,$cell,arcs) {
         if {[dict get $arc input] eq $input} {
@@ -323,24 +323,32 @@ proc char::screened {job text} {
                     }
                     set candidates
                 }]
-                set ::data($name,$cell,$number,$direction) [measure::chosen $corners]
+                set picked [measure::chosen $corners]
+                set ::data($name,$cell,$number,$direction) $picked
+                foreach state $picked {
+                    if {![dict exists $timed $state] || $edge ni [dict get $timed $state]} {
+                        dict lappend timed $state $edge
+                    }
+                }
             }
         }
         incr number
     }
 
-    # every side state is swept on both edges, because each has its own energy tables
+    # every side state is swept over the grid on both edges, because each has its own energy
+    # tables, and only the timing states on their edges at the points added for bends
+    set swept {}
     foreach state [sides $::data($name,$cell,arcs) $input] {
         dict set swept $state {fall rise}
     }
 
     set grid [dict get $loads [drive $cell]]
-    set ::data($name,$cell,$input,swept) $swept
+    set ::data($name,$cell,$input,timed) $timed
     set ::data($name,$cell,$input,slews) $slews
     set ::data($name,$cell,$input,loads) $grid
     set ::data($name,$cell,$input,running) 0
     set ::data($name,$cell,$input,bent) 0
-    sweep $cell $corner $input [pairs $slews $grid] grid
+    sweep $cell $corner $input $swept [pairs $slews $grid] grid
 }
 
 proc char::swept {job text} {
@@ -391,7 +399,7 @@ proc char::swept {job text} {
     set ::data($prefix,slews) [lsort -real [concat $slews [dict get $new slews]]]
     set ::data($prefix,loads) [lsort -real [concat $loads [dict get $new loads]]]
     if {[llength $pairs]} {
-        sweep $cell $corner $input $pairs bends
+        sweep $cell $corner $input $::data($prefix,timed) $pairs bends
     }
 }
 
@@ -477,6 +485,7 @@ proc char::energies {cell corner input output state slews loads} {
 
 # liberty view of one cell at one corner from the runs' figures
 proc char::assemble {cell corner} {
+    variable slews
     variable loads
     set name [dict get $corner name]
     set inputs $::inputs($cell)
@@ -496,18 +505,17 @@ proc char::assemble {cell corner} {
         incr number
     }
 
-    # one internal power group for each input, output and side state that moves the output
+    # one internal power group for each input, output and side state that moves the output,
+    # on the kit's grid
     set powers {}
     dict for {output expression} $::function($cell) {
         foreach input $inputs {
             set others [lsearch -all -inline -not -exact $inputs $input]
-            set input_slews $::data($name,$cell,$input,slews)
-            set input_loads $::data($name,$cell,$input,loads)
             foreach state [arcs::states $others] {
                 if {![dict exists [arcs::edges $input rise $state $::function($cell)] $output]} continue
                 lappend powers [dict merge [dict create input $input output $output \
-                    when [arcs::when [list $state] $others] slews $input_slews loads $input_loads] \
-                    [energies $cell $corner $input $output $state $input_slews $input_loads]]
+                    when [arcs::when [list $state] $others] slews $slews loads $grid] \
+                    [energies $cell $corner $input $output $state $slews $grid]]
             }
         }
     }

@@ -47,7 +47,7 @@ The characteriser, char/characterise.tcl, writes build/lib/hapra_tt.lib and buil
 | tt | mos_tt of cornerMOSlv | 1.20 V | 25 C |
 | ss | mos_ss of cornerMOSlv | 1.08 V | 125 C |
 
-Tables are 7 by 7 on the kit's index values: input transition 18.6 ps to 2.51 ns, and load 1 to 300 fF (1 to 600 fF for a cell of drive 2). A point is added halfway into an interval where a table bends sharply, that is, where the straight line between two points misses the parabola through them and a neighbour by more than 2.5% and 1 ps at the interval's middle. Every table of one input takes the points added for any of them, so a table can be 9 by 8. Delays are taken at 50% and slews from 20% to 80% of vdd, and the input is a straight ramp whose 20 to 80% time is the table's transition. Each output of each input has one timing arc for each unate sense, with a `when` that lists the side states giving that sense. Every arc holds, at each grid point, the slowest of the side states that were swept for it. These states are chosen from a screen of every side state at the four corners of the table: the slowest at each corner, and any state within 2% or 0.5 ps of it in delay whose output slew differs from the slowest's by more than 2% and 0.5 ps. Each output has one internal_power group for each input and side state that moves it, with a `when` that names the state, as the kit writes them for sg13g2_xor2_1, so every side state is swept over the grid on both edges. Its rise_power and fall_power are the energies of the input edges that make the output rise and fall. The internal energy of an edge is the supply energy from the start of the ramp to the end of the point's window, less the leakage of the state after the edge over that window and the load's C V^2 for every output that rises, and it is shared equally by the outputs that the edge moves (A of hapra_ama4_1 moves S and CO under B=0 CI=1). All outputs carry the point's load. The supply and input charges are the trapezoid over ngspice's own time points (its `integ` function), because `meas tran ... integ` read 0.15% low at a 15 ps print step. Input edges that move no output have no energy in the Liberty, as in the kit. Pin capacitance is the input's charge over the swing at 18.6 ps and 1 fF, averaged over its side states, and leakage is written for every input state.
+Tables are 7 by 7 on the kit's index values: input transition 18.6 ps to 2.51 ns, and load 1 to 300 fF (1 to 600 fF for a cell of drive 2). A point is added halfway into an interval where a table bends sharply, that is, where the straight line between two points misses the parabola through them and a neighbour by more than 2.5% and 1 ps at the interval's middle. Every table of one input takes the points added for any of them, so a table can be 9 by 8. Delays are taken at 50% and slews from 20% to 80% of vdd, and the input is a straight ramp whose 20 to 80% time is the table's transition. Each output of each input has one timing arc for each unate sense, with a `when` that lists the side states giving that sense. Every arc holds, at each grid point, the slowest of the side states that were swept for it. These states are chosen from a screen of every side state at the four corners of the table: the slowest at each corner, and any state within 2% or 0.5 ps of it in delay whose output slew differs from the slowest's by more than 2% and 0.5 ps. Each output has one internal_power group for each input and side state that moves it, with a `when` that names the state, as the kit writes them for sg13g2_xor2_1, so every side state is swept over the grid on both edges. The energy tables stay on the kit's 7 by 7 grid, and only the states and edges that some timing table holds are run at the points added for bends. Its rise_power and fall_power are the energies of the input edges that make the output rise and fall. The internal energy of an edge is the supply energy from the start of the ramp to the end of the point's window, less the leakage of the state after the edge over that window and the load's C V^2 for every output that rises, and it is shared equally by the outputs that the edge moves (A of hapra_ama4_1 moves S and CO under B=0 CI=1). All outputs carry the point's load. The supply and input charges are the trapezoid over ngspice's own time points (its `integ` function), because `meas tran ... integ` read 0.15% low at a 15 ps print step. Input edges that move no output have no energy in the Liberty, as in the kit. Pin capacitance is the input's charge over the swing at 18.6 ps and 1 fF, averaged over its side states, and leakage is written for every input state.
 
 Each run folder under build/char holds its own .spiceinit, which sets num_threads=1 and loads the four ihp-sg13g2 OSDI models by full path. A run covers one input under one side state and loops over its points in one ngspice process. Each point stops once the outputs have settled, by a window taken from the screen, and a point whose outputs end more than 2% of vdd from their rails fails the run. The print step, which also bounds ngspice's internal step, is a tenth of the fastest output slew expected at the point, from 1 to 40 ps. Runs share the cores (`nproc` workers), and the characteriser prints the runs and their time in core-minutes. A failed ngspice run, a garbled or missing result, a measure that failed (an output that never crosses a threshold), an input ramp that ends more than 1 mV from its rail and an output that ends short of its rail make the characteriser exit non-zero with no Liberty.
 
@@ -62,9 +62,9 @@ The energy bench, bench/energy.tcl, is run by signoff as one [[bench]] for each 
 | energy_groups, energy_tables | internal_power groups of the cell, and their rise and fall tables | none |
 | energy_deviation_pct | largest deviation of the bench's energy from the table, as a magnitude, in percent of the table value, or of 1 fJ where the table value is under 1 fJ | at most 10 |
 | leakage_states, leakage_deviation_pct | input states, and the largest deviation of the bench's leakage from the leakage_power group | at most 10 |
-| cv2_rise_fj, cv2_fall_fj, cv2_internal_fj | hapra_mafa_1 only (`--probe A S`): supply energy added by 10 fF on S where S rises and where it falls, and the internal energy moved on either edge, A moving under B unequal to CI | 12.96 to 15.84, at most 1.4 and at most 3.6 at tt |
+| cv2_rise_fj, cv2_fall_fj, cv2_internal_fj | hapra_mafa_1 only (`--probe A S`): supply energy added by 10 fF on S where S rises and where it falls, and the internal energy moved on either edge, A moving under each side state (the farthest from 14.4 fJ, and the largest magnitudes) | 12.96 to 15.84, at most 1.4 and at most 3.6 at tt |
 
-An energy under 1 fJ is held to 0.1 fJ, because the supply current stays above the operating point's leakage for nanoseconds after the outputs settle. `tclsh doc/probes/energy_window.tcl hapra_mafa_1 tt 1.07 2` runs the bench with a window of 1.07 ns, about the characteriser's at that point, and of 2 ns. The energy of every edge grew, by 0.006 to 0.093 fJ over the 36 tables, so a table value under 1 fJ depends on where the window ends by more than 10%. Leakage needed no such floor: the bench's operating points agreed with the Liberty within 0.001% in every state. The C V^2 figures are the second source of the energy (10 fF at 1.2 V is 14.4 fJ). Because S falls as A rises there, they also catch a bench that takes the input edge for the output edge, which the planted fault energy_labels_by_input_edge shows. The fault ama4_1_energy_scaled scales the four rise_power tables of hapra_ama4_1 CO from A in views/lib/hapra_tt.lib by 1.25, and must fail ama4_1_energy_deviation. `tclsh tests/faults/scale_energy.tcl` and `tclsh tests/faults/halve_delay.tcl` rewrite the two Liberty faults after every `make views`.
+An energy under 1 fJ is held to 0.1 fJ, because the supply current stays above the operating point's leakage for nanoseconds after the outputs settle. `tclsh doc/probes/energy_window.tcl hapra_mafa_1 tt 1.07 2` runs the bench with a window of 1.07 ns, about the characteriser's at that point, and of 2 ns. The energy of every edge grew, by 0.006 to 0.093 fJ over the 36 tables, so a table value under 1 fJ depends on where the window ends by more than 10%. Leakage needed no such floor: the bench's operating points agreed with the Liberty within 0.001% in every state. The C V^2 figures are the second source of the energy (10 fF at 1.2 V is 14.4 fJ). Because S falls as A rises where B is unequal to CI, they also catch a bench that takes the input edge for the output edge, which the planted fault energy_labels_by_input_edge shows. The fault ama4_1_energy_scaled scales the four rise_power tables of hapra_ama4_1 CO from A in views/lib/hapra_tt.lib by 1.25, and must fail ama4_1_energy_deviation. `tclsh tests/faults/scale_energy.tcl` and `tclsh tests/faults/halve_delay.tcl` rewrite the two Liberty faults after every `make views`.
 
 A failed ngspice run, a missing, empty or garbled `wrdata` file or leakage line, a Liberty that cannot be read, has other units or lacks the power template, and an output that has not settled make the bench exit non-zero with no figure.
 
