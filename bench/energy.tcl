@@ -3,7 +3,8 @@ source [file join $here bench truth.tcl]
 source [file join $here gen liberty.tcl]
 
 namespace eval energy {
-    # each edge is integrated over its own window
+    # each edge runs from its operating point, starts after the settle time and is integrated
+    # over the window; the step bounds ngspice's internal step
     variable settle 0.2e-9
     variable window 2e-9
     variable step 5e-12
@@ -13,7 +14,6 @@ namespace eval energy {
     # leakage for nanoseconds after the outputs settle: in hapra_mafa_1 at tt the energy grew by
     # 0.006 to 0.093 fJ between a 1.07 ns and a 2 ns window (doc/probes/energy_window.tcl)
     variable floor 1e-15
-
 }
 
 # value of a verilog expression over 0/1 inputs
@@ -110,11 +110,9 @@ proc energy::library {text cell inputs} {
 
     set lower [number [libertyread::attribute $library slew_lower_threshold_pct_rise] "lower slew threshold"]
     set upper [number [libertyread::attribute $library slew_upper_threshold_pct_rise] "upper slew threshold"]
-    foreach edge {fall} {
-        if {[libertyread::attribute $library slew_lower_threshold_pct_$edge] != $lower
-            || [libertyread::attribute $library slew_upper_threshold_pct_$edge] != $upper} {
-            error "the Liberty's slew thresholds differ between rise and fall"
-        }
+    if {[libertyread::attribute $library slew_lower_threshold_pct_fall] != $lower
+        || [libertyread::attribute $library slew_upper_threshold_pct_fall] != $upper} {
+        error "the Liberty's slew thresholds differ between rise and fall"
     }
     set templates [libertyread::children $library power_lut_template]
     if {[llength $templates] != 1} {
