@@ -110,7 +110,7 @@ The Liberty views (views/lib/hapra_tt.lib and views/lib/hapra_ss.lib) are writte
      - 235.5 from B
      - 317.2 from A
      - 357.5 from B
-     - A 11.27, B 10.46, CI 8.49
+     - A 11.27, B 10.47, CI 8.50
    * -
      - S
      - 303.0 from B
@@ -131,7 +131,7 @@ The Liberty views (views/lib/hapra_tt.lib and views/lib/hapra_ss.lib) are writte
      - 233.2 from B
      - 312.8 from B
      - 352.8 from B
-     - A 4.70, B 5.45, CI 2.98
+     - A 4.69, B 5.46, CI 2.98
    * -
      - S
      - 254.0 from B
@@ -145,7 +145,7 @@ The Liberty views (views/lib/hapra_tt.lib and views/lib/hapra_ss.lib) are writte
      - 153.5 from A
      - 229.8 from A
      - 225.4 from A
-     - A 4.56, B 3.19, CI 5.89
+     - A 4.57, B 3.19, CI 5.89
    * -
      - S
      - 211.4 from A
@@ -154,7 +154,43 @@ The Liberty views (views/lib/hapra_tt.lib and views/lib/hapra_ss.lib) are writte
      - 310.2 from A
      -
 
-The figures were printed by ``tclsh doc/probes/liberty_point.tcl views/lib/hapra_CORNER.lib 0.0966 0.0234`` on the Liberty of commit cac4c7f, which the CI run of that commit rebuilt and found equal to the committed files (the rebuilt check). At this point hapra_ama4_1 is the fastest cell, because CO is A through two inverters, and the S of hapra_ama2_1 rises through one inverter more than its CO.
+The figures were printed by ``tclsh doc/probes/liberty_point.tcl views/lib/hapra_CORNER.lib 0.0966 0.0234`` on the Liberty of commit 9788569, which the CI run of that commit rebuilt and found equal to the committed files (the rebuilt check). At this point hapra_ama4_1 is the fastest cell, because CO is A through two inverters, and the S of hapra_ama2_1 rises through one inverter more than its CO.
+
+Energy and leakage
+------------------
+
+Each output has one internal_power group for every input and side state that moves it (18 groups in hapra_mafa_1, 6 in hapra_maji_1, 12 in hapra_ama2_1 and 9 in hapra_ama4_1). The energy bench (bench/energy.tcl) simulates every group in the state its ``when`` names at 174 ps and 39 fF, rise and fall apart, and every leakage state, and holds each within 10% of the Liberty (of 1 fJ for a value under 1 fJ).
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - internal energy, tt (fJ)
+     - leakage, tt and ss (pW)
+     - largest energy deviation, tt and ss (%)
+     - largest leakage deviation, tt and ss (%)
+   * - hapra_mafa_1
+     - 0.06 to 19.80
+     - 323, 1768
+     - 1.76, 0.61
+     - 0.000, 0.000
+   * - hapra_maji_1
+     - -1.54 to 9.35
+     - 90, 533
+     - 1.59, 3.95
+     - 0.000, 0.000
+   * - hapra_ama2_1
+     - 5.24 to 10.65
+     - 250, 1354
+     - 0.18, 0.15
+     - 0.000, 0.000
+   * - hapra_ama4_1
+     - 2.85 to 13.41
+     - 239, 1308
+     - 0.60, 0.40
+     - 0.000, 0.000
+
+The internal energy is the range over the cell's rise_power and fall_power tables at that point, and the leakage is cell_leakage_power, the mean of the eight states. The figures come from the energy benches of ``signoff run`` in the CI run of commit 9788569 on 2026-12-20, on the Liberty of that commit. The largest energy deviation of hapra_mafa_1 at tt is S from A under B=1 CI=1, rising, at 0.060 fJ in the table against 0.077 fJ in the bench, and so is taken against the 1 fJ floor. That of hapra_maji_1 at ss is Y from C under A=1 B=0, rising, at 4.811 fJ against 4.621 fJ. Four of the six falling tables of hapra_maji_1 hold negative energies at tt, the least -1.541 fJ (Y from B under A=0 C=1), and the bench agrees with each within 0.02 fJ. A negative value means that less energy left the supply over the window than its leakage alone. The input's own driver is not counted. With 10 fF added to S of hapra_mafa_1, the supply energy grew by 14.428 fJ where S rose and by at most 0.025 fJ where it fell, and the internal energy moved by at most 0.028 fJ, against 14.4 fJ of C V^2.
 
 Derivation from the mirror adder
 --------------------------------
@@ -289,7 +325,7 @@ The router reaches a Metal1 pin with a Via1 whose Metal1 pad is 0.29 by 0.21 um 
      - CO, S
      - the output strips
 
-Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make test`` runs on every built cell. It reads the ihp-sg13g2 platform's tech LEF, make_tracks.tcl and routing layers (Metal2 to Metal5, from its config.mk), and places each cell at the 224 offsets that a row can take against the tracks: 7 x origins of a 0.48 um site against the 0.42 um Metal2 tracks, 8 phases of a 3.78 um row against the 0.48 um Metal1 tracks, and the orientations R0, MX, MY and R180. Every signal pin is connected to a net. The run reads back the access points of every placed instance and the pattern that OpenROAD chose, and a pin fails when it is missing from that pattern or has fewer than two access points in any placement. Each placement is a copy of the macro under a name of its own, so that every access point read back belongs to one instance. The cells are placed apart, so neighbours in a row are not part of this run. The routed block of build step 1d is where they meet.
+Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make test`` runs on every built cell. It reads the ihp-sg13g2 platform's tech LEF, make_tracks.tcl and routing layers (Metal2 to Metal5, from its config.mk), and places each cell at the 224 offsets that a row can take against the tracks: 7 x origins of a 0.48 um site against the 0.42 um Metal2 tracks, 8 phases of a 3.78 um row against the 0.48 um Metal1 tracks, and the orientations R0, MX, MY and R180. Every signal pin is connected to a net. The run reads back the access points of every placed instance and the pattern that OpenROAD chose, and a pin fails when it is missing from that pattern or has fewer than two access points in any placement. Each placement is a copy of the macro under a name of its own, so that every access point read back belongs to one instance. The cells are placed apart, so neighbours in a row are not part of this run. The routed block of build step 1d is where they meet. A warning from OpenROAD's LEF parser fails the run. tests/cases/access_nowire.lef, a passing case with a NOWIREEXTENSIONATPIN statement in its header, fails on LEFPARS-2008 (test access-5.7).
 
 .. list-table::
    :header-rows: 1
