@@ -179,7 +179,7 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
      - serious
      - The A to CO table of hapra_ama4_1 had no ``when``, and its four side states differ in delay by well under 1%. Under B=0 CI=1 the A edge also moves S, and its energy is halved between the outputs. A bench written apart cannot know which state the characteriser took, so a correct Liberty could fail 10% or a 1.25 scaling could pass.
      - The Liberty has one internal_power group for each side state with a ``when`` that names it, and an edge's energy is split equally among the outputs it moves. The energy bench simulates exactly the state that each ``when`` names.
-     - char/characterise.tcl (char::energies) and bench/energy.tcl, run by signoff at tt and ss with the rows NAME_energy_deviation and NAME_leakage_deviation. The fault ama4_1_energy_scaled fails ama4_1_energy_deviation. Tests energy-1.2 to 1.8 (a missing group, a group that moves no output, two groups for one state, a missing leakage state) and energy-5.4 (an energy halved between two outputs).
+     - char/characterise.tcl (char::energies) and bench/energy.tcl, run by signoff at tt and ss with the rows NAME_energy_deviation and NAME_leakage_deviation. The fault ama4_1_energy_scaled fails ama4_1_energy_deviation. Tests energy-1.2 to 1.8 (a missing group, a group that moves no output, two groups for one state, a missing leakage state), energy-5.4 (an energy halved between two outputs) and char-9.1 (the characteriser's tables of both outputs of hapra_ama4_1 from A under B=0 CI=1). One departure: an energy under 1 fJ is held to 0.1 fJ and not to 10% of itself, because ``tclsh doc/probes/energy_window.tcl hapra_mafa_1 tt 1.07 2`` found every edge's energy 0.006 to 0.093 fJ higher with a 2 ns window than with 1.07 ns (test energy-6.8). No leakage state needed a floor.
    * - Q2
      - serious
      - The drive-2 aim held at tt and ss, but the ripple bench ran at tt only and was no signoff bench, so a drive-2 cell at 0.95 at ss would pass every check.
