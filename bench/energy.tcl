@@ -175,17 +175,21 @@ proc energy::library {text cell inputs} {
         leakage $leakage energies $energies
 }
 
+# a state in the spelling of a Liberty when
+proc energy::when {state} {
+    join [lmap {net bit} $state {expr {$bit ? $net : "!$net"}}] &
+}
+
 proc energy::label {group} {
     lassign $group output input state
-    set literals [lmap {net bit} $state {expr {$bit ? $net : "!$net"}}]
-    return "$output from $input when [join $literals &]"
+    return "$output from $input when [when $state]"
 }
 
 # groups of the Liberty against the function's, and a leakage group for every input state
 proc energy::match {library groups inputs cell} {
     foreach state [switchlevel::vectors $inputs] {
         if {![dict exists $library leakage $state]} {
-            error "$cell: no leakage group for [join [lmap {net bit} $state {expr {$bit ? $net : "!$net"}}] &]"
+            error "$cell: no leakage group for [when $state]"
         }
     }
     set energies [dict get $library energies]

@@ -1,9 +1,7 @@
 package require tcltest
 namespace import ::tcltest::*
 
-foreach file {cells/topology.tcl cells/functions.tcl char/arcs.tcl char/measure.tcl} {
-    source $file
-}
+source char/characterise.tcl
 
 proc text {name} {
     set channel [open tests/cases/$name]
@@ -274,7 +272,6 @@ test char-7.6 {a liberty when with spaces and an empty one in verilog} -body {
 } -result {{(A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)} {CI == 1'b1} {}}
 
 # energy tables of one side state
-source char/characterise.tcl
 
 proc energy_case {} {
     set ::data(tt,hapra_ama4_1,leakage) {0 100e-9 0 0 0 200e-9 0 0}
