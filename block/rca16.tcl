@@ -1,0 +1,228 @@
+#!/usr/bin/env tclsh
+# usage: tclsh block/rca16.tcl [-dir DIR] BLOCK [BLOCK ...]
+# writes DIR/BLOCK/BLOCK.v, BLOCK.sdc, config.mk and dont_touch.tcl (DIR defaults to build/block)
+
+namespace eval rca16 {
+    variable width 16
+    variable flop sg13g2_dfrbpq_1
+    variable period 5.0
+    variable here [file dirname [file normalize [info script]]]
+    variable root [file dirname $here]
+
+    # the power ring needs a core of 100 um, 20 um inside the die
+    variable die {0 0 140 140}
+    variable core {20 20 120 120}
+
+    # bit kinds of hapra_library from bit 0 up
+    variable library {ama4 ama4 ama4 ama4 ama2 ama2 ama2 ama2
+        mafa mafa mafa mafa mafa mafa majority majority}
+}
+
+# bit kinds of a block from bit 0 up: a hapra variant, kit or majority
+proc rca16::bits {block} {
+    variable width
+    variable library
+    if {$block eq "hapra_library"} {
+        return $library
+    }
+    if {$block eq "rca16_exact"} {
+        return [lrepeat $width mafa]
+    }
+    if {$block eq "rca16_kit"} {
+        return [lrepeat $width kit]
+    }
+    if {[regexp {^rca16_(ama[1-4])_k([1-9][0-9]?)$} $block -> variant k] && $k <= $width} {
+        return [concat [lrepeat $k $variant] [lrepeat [expr {$width - $k}] mafa]]
+    }
+    error "unknown block $block"
+}
+
+proc rca16::instance {master name pins} {
+    set connections [lmap {pin net} $pins {string cat . $pin ( $net )}]
+    return "    $master $name ([join $connections {, }]);"
+}
+
+# wires and instances of one full adder, named adderN*, so dont_touch.tcl can find them
+proc rca16::adder {kind bit} {
+    set a a_q\[$bit\]
+    set b b_q\[$bit\]
+    set carry carry\[$bit\]
+    set out carry\[[expr {$bit + 1}]\]
+    set sum sum\[$bit\]
+    set name adder$bit
+    switch -- $kind {
+        kit {
+            # carry on A1 of the a21o and B of the second xor2, the faster pins
+            set wires [list ${name}_half ${name}_generate]
+            set lines [list \
+                [instance sg13g2_xor2_1 ${name}_half [list A $a B $b X ${name}_half]] \
+                [instance sg13g2_xor2_1 ${name}_sum [list A ${name}_half B $carry X $sum]] \
+                [instance sg13g2_and2_1 ${name}_generate [list A $a B $b X ${name}_generate]] \
+                [instance sg13g2_a21o_1 ${name}_carry \
+                    [list A1 $carry A2 ${name}_half B1 ${name}_generate X $out]]]
+        }
+        majority {
+            # S = !maj(CO, !maj(A, B, !CI), !CI), a full adder of three inverting majorities
+            set wires [list ${name}_carry_n ${name}_ci_n ${name}_half]
+            set lines [list \
+                [instance hapra_maji_1 ${name}_carry [list A $a B $b C $carry Y ${name}_carry_n]] \
+                [instance sg13g2_inv_1 ${name}_carry_inv [list A ${name}_carry_n Y $out]] \
+                [instance sg13g2_inv_1 ${name}_ci_inv [list A $carry Y ${name}_ci_n]] \
+                [instance hapra_maji_1 ${name}_half [list A $a B $b C ${name}_ci_n Y ${name}_half]] \
+                [instance hapra_maji_1 ${name}_sum \
+                    [list A $out B ${name}_half C ${name}_ci_n Y $sum]]]
+        }
+        default {
+            set wires {}
+            set lines [list [instance hapra_${kind}_1 $name [list A $a B $b CI $carry S $sum CO $out]]]
+        }
+    }
+    return [list $wires $lines]
+}
+
+proc rca16::register {name d q} {
+    variable flop
+    return [instance $flop $name [list CLK clk RESET_B rst_n D $d Q $q]]
+}
+
+proc rca16::netlist {block} {
+    variable width
+    set top [expr {$width - 1}]
+    set kinds [bits $block]
+
+    set lines [list "// written by block/rca16.tcl" \
+        "module $block (clk, rst_n, a, b, ci, s, co);" \
+        "    input clk, rst_n, ci;" \
+        "    input \[$top:0\] a, b;" \
+        "    output \[$top:0\] s;" \
+        "    output co;" "" \
+        "    wire \[$top:0\] a_q, b_q, sum;" \
+        "    wire \[$width:0\] carry;"]
+    set wires {}
+    set adders {}
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lassign [adder [lindex $kinds $bit] $bit] names instances
+        lappend wires {*}$names
+        lappend adders {*}$instances
+    }
+    if {[llength $wires]} {
+        lappend lines "    wire [join $wires {, }];"
+    }
+
+    lappend lines "" "    // input registers"
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend lines [register a_reg$bit a\[$bit\] a_q\[$bit\]]
+        lappend lines [register b_reg$bit b\[$bit\] b_q\[$bit\]]
+    }
+    lappend lines [register ci_reg ci carry\[0\]]
+
+    lappend lines "" "    // adder"
+    lappend lines {*}$adders
+
+    lappend lines "" "    // output registers"
+    for {set bit 0} {$bit < $width} {incr bit} {
+        lappend lines [register s_reg$bit sum\[$bit\] s\[$bit\]]
+    }
+    lappend lines [register co_reg carry\[$width\] co]
+    lappend lines "endmodule" ""
+    return [join $lines \n]
+}
+
+proc rca16::constraints {block} {
+    variable period
+    return [join [list "# written by block/rca16.tcl" \
+        "current_design $block" \
+        "create_clock -name clk -period $period \[get_ports clk\]" \
+        "set_input_delay 0 -clock clk \[delete_from_list \[all_inputs\] \[get_ports clk\]\]" \
+        "set_output_delay 0 -clock clk \[all_outputs\]" ""] \n]
+}
+
+# hapra cells of a block, sorted
+proc rca16::cells {block} {
+    set cells {}
+    foreach kind [bits $block] {
+        switch -- $kind {
+            kit {}
+            majority { lappend cells hapra_maji_1 }
+            default { lappend cells hapra_${kind}_1 }
+        }
+    }
+    return [lsort -unique $cells]
+}
+
+proc rca16::config {block folder} {
+    variable root
+    variable die
+    variable core
+    set build [file join $root build]
+    set lefs {}
+    set gds {}
+    foreach cell [cells $block] {
+        lappend lefs [file join $build lef $cell.lef]
+        lappend gds [file join $build gds $cell.gds]
+    }
+    set lines [list "# written by block/rca16.tcl" \
+        "export DESIGN_NAME = $block" \
+        "export DESIGN_NICKNAME = $block" \
+        "export PLATFORM = ihp-sg13g2" "" \
+        "export SYNTH_NETLIST_FILES = [file join $folder $block.v]" \
+        "export SDC_FILE = [file join $folder $block.sdc]" "" \
+        "export ADDITIONAL_LEFS = [join $lefs]" \
+        "export ADDITIONAL_GDS = [join $gds]"]
+
+    # the platform builds LIB_FILES from the typical files alone and leaves ADDITIONAL_LIBS out
+    lappend lines "export ADDITIONAL_TYP_LIBS = [file join $build lib hapra_tt.lib]" \
+        "export ADDITIONAL_SLOW_LIBS = [file join $build lib hapra_ss.lib]"
+    set fast [file join $build lib hapra_ff.lib]
+    if {[file exists $fast]} {
+        lappend lines "export ADDITIONAL_FAST_LIBS = $fast"
+    }
+
+    # decap cells break M1.b
+    lappend lines "" "export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2" \
+        "export DIE_AREA = $die" \
+        "export CORE_AREA = $core" \
+        "export PRE_FLOORPLAN_TCL = [file join $folder dont_touch.tcl]" ""
+    return [join $lines \n]
+}
+
+proc rca16::hold {block} {
+    return [join [list "# written by block/rca16.tcl" \
+        "# the resizer would swap footprints, clone gates and buffer the chain" \
+        "set_dont_touch \[get_cells adder*\]" \
+        "set_dont_touch \[get_nets {carry\[*\] sum\[*\] adder*}\]" ""] \n]
+}
+
+proc rca16::write {file text} {
+    set channel [open $file w]
+    puts -nonewline $channel $text
+    close $channel
+}
+
+proc rca16::main {arguments} {
+    variable root
+    set dir [file join $root build block]
+    if {[lindex $arguments 0] eq "-dir"} {
+        set dir [lindex $arguments 1]
+        set arguments [lrange $arguments 2 end]
+    }
+    if {![llength $arguments]} {
+        error "usage: tclsh block/rca16.tcl \[-dir DIR\] BLOCK \[BLOCK ...\]"
+    }
+    foreach block $arguments {
+        bits $block
+        set folder [file join [file normalize $dir] $block]
+        file mkdir $folder
+        write [file join $folder $block.v] [netlist $block]
+        write [file join $folder $block.sdc] [constraints $block]
+        write [file join $folder config.mk] [config $block $folder]
+        write [file join $folder dont_touch.tcl] [hold $block]
+    }
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    if {[catch {rca16::main $argv} message]} {
+        puts stderr "rca16.tcl: $message"
+        exit 1
+    }
+}
