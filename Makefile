@@ -9,10 +9,15 @@ CELLS := $(foreach item,$(BUILT),hapra_$(subst /,_,$(item)))
 VIEWS := cdl lef verilog lib
 CORNERS := tt,ss
 
-.PHONY: all layout lef cdl extract lib verilog views leaves unit access signoff test corners study
+# blocks of the built approximate variants; CI routes the library block and the k = 8 blocks
+export FLOW_HOME ?= /opt/orfs/flow
+VARIANTS := $(patsubst %/1,%,$(filter ama%/1,$(BUILT)))
+BLOCKS := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
+ROUTED := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k8)
 
-all: layout lef cdl lib verilog
-	@echo "make: routing is not built yet; see signoff/pending"
+.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access signoff test corners study
+
+all: layout lef cdl lib verilog route
 
 layout:
 	@for item in $(BUILT); do tclsh gen/cell.tcl $${item%/*} $${item#*/} || exit 1; done
@@ -35,8 +40,16 @@ lib: lef extract
 verilog: lib
 	tclsh gen/verilog.tcl
 
+# structural netlists and flow set-up of every block, under build/block
+blocks:
+	tclsh block/rca16.tcl $(BLOCKS)
+
+# each routed block in its own folder under build/flow; the GDS must come from the same build/mag
+route: blocks lef lib
+	tclsh block/route.tcl $(ROUTED)
+
 # small views for commit; CI never runs this
-views: all
+views: layout lef cdl lib verilog
 	mkdir -p $(addprefix views/,$(VIEWS))
 	cp build/cdl/*.cdl views/cdl/
 	cp build/lef/*.lef views/lef/
