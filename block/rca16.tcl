@@ -42,7 +42,8 @@ proc rca16::instance {master name pins} {
     return "    $master $name ([join $connections {, }]);"
 }
 
-# wires and instances of one full adder, named adderN*, so dont_touch.tcl can find them
+# wires and instances of one full adder, named adderN*, so dont_touch.tcl can find them; a wire
+# never takes an instance's name, which Verilog forbids
 proc rca16::adder {kind bit} {
     set a a_q\[$bit\]
     set b b_q\[$bit\]
@@ -53,24 +54,24 @@ proc rca16::adder {kind bit} {
     switch -- $kind {
         kit {
             # carry on A1 of the a21o and B of the second xor2, the faster pins
-            set wires [list ${name}_half ${name}_generate]
+            set wires [list ${name}_p ${name}_g]
             set lines [list \
-                [instance sg13g2_xor2_1 ${name}_half [list A $a B $b X ${name}_half]] \
-                [instance sg13g2_xor2_1 ${name}_sum [list A ${name}_half B $carry X $sum]] \
-                [instance sg13g2_and2_1 ${name}_generate [list A $a B $b X ${name}_generate]] \
+                [instance sg13g2_xor2_1 ${name}_half [list A $a B $b X ${name}_p]] \
+                [instance sg13g2_xor2_1 ${name}_sum [list A ${name}_p B $carry X $sum]] \
+                [instance sg13g2_and2_1 ${name}_generate [list A $a B $b X ${name}_g]] \
                 [instance sg13g2_a21o_1 ${name}_carry \
-                    [list A1 $carry A2 ${name}_half B1 ${name}_generate X $out]]]
+                    [list A1 $carry A2 ${name}_p B1 ${name}_g X $out]]]
         }
         majority {
             # S = !maj(CO, !maj(A, B, !CI), !CI), a full adder of three inverting majorities
-            set wires [list ${name}_carry_n ${name}_ci_n ${name}_half]
+            set wires [list ${name}_carry_n ${name}_ci_n ${name}_half_n]
             set lines [list \
                 [instance hapra_maji_1 ${name}_carry [list A $a B $b C $carry Y ${name}_carry_n]] \
                 [instance sg13g2_inv_1 ${name}_carry_inv [list A ${name}_carry_n Y $out]] \
                 [instance sg13g2_inv_1 ${name}_ci_inv [list A $carry Y ${name}_ci_n]] \
-                [instance hapra_maji_1 ${name}_half [list A $a B $b C ${name}_ci_n Y ${name}_half]] \
+                [instance hapra_maji_1 ${name}_half [list A $a B $b C ${name}_ci_n Y ${name}_half_n]] \
                 [instance hapra_maji_1 ${name}_sum \
-                    [list A $out B ${name}_half C ${name}_ci_n Y $sum]]]
+                    [list A $out B ${name}_half_n C ${name}_ci_n Y $sum]]]
         }
         default {
             set wires {}
@@ -187,10 +188,18 @@ proc rca16::config {block folder} {
 }
 
 proc rca16::hold {block} {
+    set nets {carry[*] sum[*]}
+    if {[lsearch -regexp [bits $block] {^(kit|majority)$}] >= 0} {
+        lappend nets adder*
+    }
     return [join [list "# written by block/rca16.tcl" \
+        "# the flow's global_connect skips dont_touch instances (ODB-0383), so the supplies are joined first" \
+        "add_global_connection -net VDD -pin_pattern {^VDD\$} -power" \
+        "add_global_connection -net VSS -pin_pattern {^VSS\$} -ground" \
+        "global_connect" "" \
         "# the resizer would swap footprints, clone gates and buffer the chain" \
         "set_dont_touch \[get_cells adder*\]" \
-        "set_dont_touch \[get_nets {carry\[*\] sum\[*\] adder*}\]" ""] \n]
+        "set_dont_touch \[get_nets {[join $nets]}\]" ""] \n]
 }
 
 proc rca16::write {file text} {

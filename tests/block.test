@@ -47,7 +47,7 @@ test block-1.4 {rca16_kit takes the carry on A1 of the a21o and B of the sum's x
     set bits 0
     for {set bit 0} {$bit < 16} {incr bit} {
         incr bits [regexp "sg13g2_a21o_1 adder${bit}_carry \\(\\.A1\\(carry\\\[$bit\\\]\\)" $text]
-        incr bits [regexp "sg13g2_xor2_1 adder${bit}_sum \\(\\.A\\(adder${bit}_half\\), \\.B\\(carry\\\[$bit\\\]\\)" $text]
+        incr bits [regexp "sg13g2_xor2_1 adder${bit}_sum \\(\\.A\\(adder${bit}_p\\), \\.B\\(carry\\\[$bit\\\]\\)" $text]
     }
     list $bits [masters rca16_kit]
 } -result {32 {sg13g2_dfrbpq_1 50 sg13g2_xor2_1 32 sg13g2_and2_1 16 sg13g2_a21o_1 16}}
@@ -82,6 +82,33 @@ test block-1.7 {the flow set-up names both Liberty files and the two fill cells}
         [regexp -line {^export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2$} $text] \
         [regexp -line {^export PRE_FLOORPLAN_TCL = \S+/dont_touch\.tcl$} $text]
 } -result {1 1 1 1}
+
+test block-1.9 {the supplies are joined before the adders are marked dont_touch} -body {
+    written hapra_library
+    set channel [open [file join $scratch hapra_library dont_touch.tcl]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set connect [lsearch -exact $lines global_connect]
+    set hold [lsearch -glob $lines {set_dont_touch \[get_cells *}]
+    list [expr {$connect >= 0 && $connect < $hold}] \
+        [llength [lsearch -all -glob $lines {add_global_connection -net V* -pin_pattern *}]]
+} -result {1 2}
+
+test block-1.10 {no wire takes the name of an instance} -body {
+    set clashes {}
+    foreach block {rca16_kit hapra_library rca16_ama4_k8} {
+        set text [written $block]
+        set names [dict keys [cells::instances $text]]
+        foreach line [regexp -all -inline -line {^\s*wire [^;]*;} $text] {
+            foreach wire [split [regsub -all {^\s*wire (\[[^]]*\] )?|[;,]} $line {}]] {
+                if {$wire in $names} {
+                    lappend clashes $block/$wire
+                }
+            }
+        }
+    }
+    set clashes
+} -result {}
 
 test block-1.8 {a run with no block fails} -body {
     rca16::main {}
