@@ -17,6 +17,9 @@ WIDTH = 16
 EXHAUSTIVE_BITS = 8
 VARIANTS = ("ama1", "ama2", "ama3", "ama4")
 
+# hapra_library from bit 0 up; bits 14 and 15 are exact adders of three inverting majorities
+LIBRARY_BITS = ("ama4",) * 4 + ("ama2",) * 4 + ("exact",) * 8
+
 # A B CI, then S CO of the exact adder and of approximations 1 to 4
 ADDER_ROWS = (
     ((0, 0, 0), (0, 0), (0, 0), (1, 0), (1, 0), (0, 0)),
@@ -105,23 +108,36 @@ def _check_block(variant, k):
         raise ValueError(f"unknown approximate variant {variant!r}")
 
 
-def ripple(a, b, ci, variant=None, k=0):
-    """a + b + ci through 16 full adders, bits 0 to k-1 of the variant and the rest exact.
+def _bits(variant, k):
+    _check_block(variant, k)
+    return (variant,) * k + ("exact",) * (WIDTH - k)
+
+
+def add(a, b, ci, bits):
+    """a + b + ci through 16 full adders, bits naming the adder of each bit from bit 0 up.
 
     The result holds s in bits 0 to 15 and co in bit 16.
     """
-    _check_block(variant, k)
+    if len(bits) != WIDTH or any(name not in ADDERS for name in bits):
+        raise ValueError(f"bits must name {WIDTH} adders, got {bits!r}")
     _check_operand("a", a, 1 << WIDTH)
     _check_operand("b", b, 1 << WIDTH)
     _check_operand("ci", ci, 2)
 
     carry = ci
     total = 0
-    for bit in range(WIDTH):
-        rows = ADDERS[variant] if bit < k else ADDERS["exact"]
-        sum_bit, carry = rows[((a >> bit) & 1, (b >> bit) & 1, carry)]
+    for bit, name in enumerate(bits):
+        sum_bit, carry = ADDERS[name][((a >> bit) & 1, (b >> bit) & 1, carry)]
         total |= sum_bit << bit
     return total | carry << WIDTH
+
+
+def ripple(a, b, ci, variant=None, k=0):
+    """a + b + ci through 16 full adders, bits 0 to k-1 of the variant and the rest exact.
+
+    The result holds s in bits 0 to 15 and co in bit 16.
+    """
+    return add(a, b, ci, _bits(variant, k))
 
 
 def parse_block(name):
@@ -137,18 +153,34 @@ def parse_block(name):
     raise ValueError(f"unknown block {name!r}")
 
 
+def block_bits(name):
+    """Adder of each bit of a block, from bit 0 up."""
+    if name == "hapra_library":
+        return LIBRARY_BITS
+    return _bits(*parse_block(name))
+
+
 def signed_error(a, b, ci, variant, k):
     """Approximate result less a + b + ci."""
     return ripple(a, b, ci, variant, k) - (a + b + ci)
 
 
-def error_histogram(pairs, variant, k):
-    """Signed error: number of pairs, sorted by error."""
+def _histogram(pairs, bits):
     pairs = list(pairs)
     if not pairs:
         raise ValueError("no operand pairs")
-    counts = Counter(signed_error(a, b, ci, variant, k) for a, b, ci in pairs)
+    counts = Counter(add(a, b, ci, bits) - (a + b + ci) for a, b, ci in pairs)
     return dict(sorted(counts.items()))
+
+
+def error_histogram(pairs, variant, k):
+    """Signed error: number of pairs, sorted by error."""
+    return _histogram(pairs, _bits(variant, k))
+
+
+def block_histogram(pairs, name):
+    """Signed error of a named block: number of pairs, sorted by error."""
+    return _histogram(pairs, block_bits(name))
 
 
 def mean_absolute_error(pairs, variant, k):
@@ -205,8 +237,12 @@ def main(argv=None):
     command.add_argument("seed", type=int)
 
     command = commands.add_parser(
-        "mae", help="mean absolute error of a block over every case of its k low-order bits")
+        "mae", help="mean absolute error of a block over every case of its approximate low-order bits")
     command.add_argument("block")
+
+    command = commands.add_parser(
+        "cases", help="every operand pair of the low-order bits, upper bits 0, one 'a b ci' a line")
+    command.add_argument("bits", type=int)
 
     arguments = parser.parse_args(argv)
     try:
@@ -219,15 +255,18 @@ def main(argv=None):
             for triple in seeded_pairs(arguments.count, arguments.seed):
                 print(*triple)
         elif arguments.command == "histogram":
-            variant, k = parse_block(arguments.block)
             pairs = seeded_pairs(arguments.count, arguments.seed)
-            for error, count in error_histogram(pairs, variant, k).items():
+            for error, count in block_histogram(pairs, arguments.block).items():
                 print(error, count)
+        elif arguments.command == "cases":
+            for triple in low_order_cases(arguments.bits):
+                print(*triple)
         else:
-            # the upper bits are exact and co is kept, so every error is set by the low k bits
-            variant, k = parse_block(arguments.block)
-            cases = low_order_cases(k)
-            histogram = error_histogram(cases, variant, k)
+            # the bits above the last approximate one are exact and co is kept, so they add no error
+            bits = block_bits(arguments.block)
+            low = max((bit + 1 for bit, name in enumerate(bits) if name != "exact"), default=0)
+            cases = low_order_cases(low)
+            histogram = block_histogram(cases, arguments.block)
             total = sum(abs(error) * count for error, count in histogram.items())
             print(f"{total}/{len(cases)} {total / len(cases):.6f}")
     except ValueError as error:

@@ -180,6 +180,31 @@ def test_block_names():
             reference.parse_block(name)
 
 
+def test_library_block_by_hand():
+    # bits 0-3 approximation 4 give 9 with no carry, bits 4-7 approximation 2 give 0xF, the upper byte 0x12 + 0x0F
+    assert reference.block_bits("hapra_library") == ("ama4",) * 4 + ("ama2",) * 4 + ("exact",) * 8
+    assert reference.add(0x1234, 0x0F0F, 1, reference.block_bits("hapra_library")) == 0x21F9
+    assert reference.block_histogram([(0x1234, 0x0F0F, 1)], "hapra_library") == {0x21F9 - 0x2144: 1}
+    assert reference.block_histogram([(0, 0, 0), (0xFFFF, 0x0001, 0)], "hapra_library") == {0: 1, 0xF0: 1}
+
+
+def test_block_bits_of_study_blocks():
+    assert reference.block_bits("rca16_exact") == ("exact",) * 16
+    assert reference.block_bits("rca16_ama2_k4") == ("ama2",) * 4 + ("exact",) * 12
+    pairs = reference.seeded_pairs(300, 2)
+    assert reference.block_histogram(pairs, "rca16_ama4_k8") == reference.error_histogram(pairs, "ama4", 8)
+
+
+def test_garbled_library_name_fails():
+    for name in ("hapra_library2", "hapra_Library", "hapra_library ", "hapra"):
+        with pytest.raises(ValueError):
+            reference.block_bits(name)
+    with pytest.raises(ValueError):
+        reference.add(0, 0, 0, ("exact",) * 15)
+    with pytest.raises(ValueError):
+        reference.add(0, 0, 0, ("ama5",) + ("exact",) * 15)
+
+
 # error figures
 
 def test_low_order_mae_ama2_k4():
@@ -265,6 +290,9 @@ def test_command_garbled_argument_fails():
     assert run("pairs", "three", "1").returncode != 0
     assert run("pairs", "0", "1").returncode != 0
     assert run("histogram", "rca16_ama5_k4", "10", "1").returncode != 0
+    assert run("histogram", "hapra_librar", "10", "1").returncode != 0
+    assert run("cases", "four").returncode != 0
+    assert run("cases", "9").returncode != 0
 
 
 def test_command_pairs():
@@ -280,6 +308,23 @@ def test_command_histogram():
     histogram = {int(error): int(count)
                  for error, count in (line.split() for line in result.stdout.splitlines())}
     assert histogram == reference.error_histogram(reference.seeded_pairs(200, 3), "ama2", 4)
+
+
+def test_command_histogram_library():
+    result = run("histogram", "hapra_library", "200", "3")
+    assert result.returncode == 0
+    histogram = {int(error): int(count)
+                 for error, count in (line.split() for line in result.stdout.splitlines())}
+    pairs = reference.seeded_pairs(200, 3)
+    assert histogram == reference.block_histogram(pairs, "hapra_library")
+    assert sum(histogram.values()) == 200
+
+
+def test_command_cases():
+    result = run("cases", "4")
+    assert result.returncode == 0
+    lines = [tuple(int(value) for value in line.split()) for line in result.stdout.splitlines()]
+    assert lines == reference.low_order_cases(4)
 
 
 def test_command_mae():
