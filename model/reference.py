@@ -17,8 +17,12 @@ WIDTH = 16
 EXHAUSTIVE_BITS = 8
 VARIANTS = ("ama1", "ama2", "ama3", "ama4")
 
-# hapra_library from bit 0 up; bits 14 and 15 are exact adders of three inverting majorities
-LIBRARY_BITS = ("ama4",) * 4 + ("ama2",) * 4 + ("exact",) * 8
+# blocks not named by variant and k, from bit 0 up; bits 14 and 15 of hapra_library are exact
+# adders of three inverting majorities, and rca16_kit is exact in kit gates
+NAMED_BLOCKS = {
+    "hapra_library": ("ama4",) * 4 + ("ama2",) * 4 + ("exact",) * 8,
+    "rca16_kit": ("exact",) * WIDTH,
+}
 
 # A B CI, then S CO of the exact adder and of approximations 1 to 4
 ADDER_ROWS = (
@@ -155,8 +159,8 @@ def parse_block(name):
 
 def block_bits(name):
     """Adder of each bit of a block, from bit 0 up."""
-    if name == "hapra_library":
-        return LIBRARY_BITS
+    if name in NAMED_BLOCKS:
+        return NAMED_BLOCKS[name]
     return _bits(*parse_block(name))
 
 

@@ -191,12 +191,13 @@ def test_library_block_by_hand():
 def test_block_bits_of_study_blocks():
     assert reference.block_bits("rca16_exact") == ("exact",) * 16
     assert reference.block_bits("rca16_ama2_k4") == ("ama2",) * 4 + ("exact",) * 12
+    assert reference.block_bits("rca16_kit") == ("exact",) * 16
     pairs = reference.seeded_pairs(300, 2)
     assert reference.block_histogram(pairs, "rca16_ama4_k8") == reference.error_histogram(pairs, "ama4", 8)
 
 
 def test_garbled_library_name_fails():
-    for name in ("hapra_library2", "hapra_Library", "hapra_library ", "hapra"):
+    for name in ("hapra_library2", "hapra_Library", "hapra_library ", "hapra", "rca16_kit_k4"):
         with pytest.raises(ValueError):
             reference.block_bits(name)
     with pytest.raises(ValueError):
