@@ -15,7 +15,7 @@ VARIANTS := $(patsubst %/1,%,$(filter ama%/1,$(BUILT)))
 BLOCKS := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
 ROUTED := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k8)
 
-.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access signoff test corners study
+.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access icarus icarus-routed signoff test corners study
 
 all: layout lef cdl lib verilog route
 
@@ -69,6 +69,13 @@ unit:
 # every built cell in 224 placements on the platform's tracks, judged by OpenROAD's pin_access
 access: lef
 	tclsh check/access.tcl $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
+
+# error histograms of the structural netlists against the reference model
+icarus: blocks
+	tclsh bench/icarus.tcl $(BLOCKS)
+
+icarus-routed:
+	tclsh bench/icarus.tcl --dir build/icarus/routed --netlist build/flow/hapra_library/results/ihp-sg13g2/hapra_library/base/6_final.v hapra_library
 
 signoff:
 	signoff run signoff/hapra.toml

@@ -411,7 +411,7 @@ proc icarus::main {arguments} {
     set failed 0
     foreach block $blocks {
         if {[catch {run $block $netlist [file join $directory $block] $seed} outcome]} {
-            puts "$block: failed, $outcome"
+            puts "$block[expr {$netlist eq "" ? "" : " ($netlist)"}]: failed, $outcome"
             set failed 1
             continue
         }
