@@ -25,7 +25,10 @@ model/reference.py holds the intended function of every cell and of the 16-bit r
     python3 model/reference.py table hapra_ama2_1                # header, then one row per input vector
     python3 model/reference.py pairs 10000 1                     # seeded operands, "a b ci" a line
     python3 model/reference.py histogram rca16_ama2_k4 10000 1   # signed errors, "error count" a line
-    python3 model/reference.py mae rca16_ama2_k4                 # every case of the k low-order bits
+    python3 model/reference.py mae rca16_ama2_k4                 # every case of the approximate low-order bits
+    python3 model/reference.py cases 4                           # every pair of the 4 low-order bits, upper bits 0
+
+A block is named as the block writer names it (rca16_exact, rca16_kit, rca16_VARIANT_kK or hapra_library).
 
 The truth bench, bench/truth.tcl, is run by signoff as one [[bench]] for each built cell, at tt and ss, on the netlist that `signoff extract` writes. Rows are numbered in binary with the first input most significant. The inputs are driven through a sequence in which every ordered pair of rows occurs as two consecutive steps, which reaches each row from every row, itself included. The sequence takes each row i in turn, followed by the pair i, j for every j above i, and is closed by row 0 (65 steps for three inputs, 17 for two). Each step lasts 2 ns with 100 ps ramps and 5 fF on each output, and every output and the supply are sampled 100 ps before the next step starts. A sample reads as 1 at or above 90% of vdd, as 0 at or below 10%, and as X in between. A row takes the level that every step landing on it reads, and reads X when any of those steps reads X or two of them disagree. This catches an output that no device drives in some row, because such an output keeps the level of the row before. An X differs from every reference value, and the row is named on stderr with the rows before it and the voltages read after each. The bench prints these figures.
 
@@ -68,6 +71,24 @@ An energy under 1 fJ is held to 0.1 fJ, because the supply current stays above t
 
 A failed ngspice run, a missing, empty or garbled `wrdata` file or leakage line, a Liberty that cannot be read, has other units or lacks the power template, and an output that has not settled make the bench exit non-zero with no figure.
 
+## Icarus bench
+
+The Icarus bench, bench/icarus.tcl, simulates the registered 16-bit blocks in Icarus Verilog and holds their errors to model/reference.py. `make icarus` writes the structural netlists with block/rca16.tcl (build/block/BLOCK/BLOCK.v) and runs the bench on every block in the table. `make icarus-routed` runs it on the routed netlist of hapra_library (build/flow/hapra_library/results/ihp-sg13g2/hapra_library/base/6_final.v), with the run folder under build/icarus/routed. The kit's Verilog also serves the buffer, antenna and fill cells that the flow may add.
+
+| block | full adders from bit 0 up |
+|---|---|
+| rca16_exact | 16 hapra_mafa_1 |
+| rca16_kit | 16 full adders of kit gates |
+| rca16_ama2_k4, rca16_ama2_k8 | 4 or 8 hapra_ama2_1, hapra_mafa_1 above |
+| rca16_ama4_k4, rca16_ama4_k8 | 4 or 8 hapra_ama4_1, hapra_mafa_1 above |
+| hapra_library | 4 hapra_ama4_1, 4 hapra_ama2_1, 6 hapra_mafa_1, then 2 exact adders of three hapra_maji_1 and two sg13g2_inv_1 each |
+
+Each netlist is compiled with views/verilog/hapra.v and the kit's sg13g2_stdcell.v and sg13g2_udp.v, and simulated without delays. Icarus 12 leaves the delayed nets of the kit's $setuphold undriven, so its flip-flops read x, and the bench stops when iverilog or vvp is older than 13. The testbench is written into the block's run folder under build/icarus. It resets the block, applies the pairs of `model/reference.py pairs 10000 1` one a clock cycle on the falling edge, and writes a, b, ci, s and co of each pair after the second rising edge, once the pair has passed the input and output registers. The signed error of a pair is the simulated {co, s} less a + b + ci. The histogram of these errors must equal `model/reference.py histogram BLOCK 10000 1` in every bin. `--seed` gives another seed, and `--netlist` simulates another netlist of one block.
+
+The bench prints one line for each block with its pairs, its bins, and "equal" or the number of differing bins and the first three of them. For rca16_ama2_k4 it also checks review finding R3 and prints both figures. Over the 512 low-order cases of `model/reference.py cases 4`, the simulated mean absolute error must equal that of `model/reference.py mae rca16_ama2_k4`, 1852/512, as a fraction. Over the 10,000 pairs it must lie within four standard errors of 1852/512, the standard error being the sample standard deviation of the absolute error over the square root of the number of pairs. Seed 1 gives 3.5989, which is 0.0183 from 3.6172 against a limit of 0.1554.
+
+A failed iverilog or vvp run, a missing output file, a garbled output line, an x or z in s or co, a pair count other than the reference's, a pair out of order or unlike the reference's, and a reference command that fails or cannot be parsed fail the block. The bench exits non-zero when any block fails or differs.
+
 ## Views
 
 `make views` copies the small views (CDL, LEF, Verilog, Liberty) from build/ into views/ for commit, and CI compares the committed copies with the ones it has just built. `make leaves` repaints cells/leaf/*.mag from cells/leaf/stacks.tcl after a leaf is changed.
@@ -81,7 +102,7 @@ A failed ngspice run, a missing, empty or garbled `wrdata` file or leakage line,
 | KLayout and the kit's DRC deck | run by signoff |
 | OpenROAD with OpenROAD-flow-scripts' ihp-sg13g2 platform | pin access of every built cell (check/access.tcl, in `make test`). A warning from OpenROAD's LEF parser fails the run. |
 | ngspice 45 | the characteriser (char/), and run by signoff |
-| Icarus Verilog | compile check of the Verilog models in `make test` |
+| Icarus Verilog 13 | compile check of the Verilog models in `make test`, and the Icarus bench of the 16-bit blocks (bench/icarus.tcl, `make icarus`) |
 | tclsh 8.6 with tcltest | generators, project checks and their tests |
 | Python 3.11 with pytest | the reference model and its tests (model/, in `make unit`) |
 
@@ -99,7 +120,7 @@ The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=i
 | gen/ | writers of the layout (cell.tcl, leaf.tcl, paint.tcl, magic.tcl), LEF, CDL and Verilog, and the Liberty reader of the Verilog writer |
 | char/ | characteriser: arcs from the function, ngspice decks and their measurements, Liberty writer |
 | check/ | switch-level check of the topology table, pin-access run of the LEF in OpenROAD |
-| bench/ | truth and energy benches, run by signoff on the extracted netlists |
+| bench/ | truth and energy benches, run by signoff on the extracted netlists, and the Icarus bench of the blocks |
 | model/ | reference.py, the intended function of every cell and block, and its pytest tests |
 | views/ | committed CDL, LEF, Verilog and Liberty |
 | signoff/ | signoff configuration, locked limits and the pending list |
