@@ -230,6 +230,9 @@ test icarus-7.1 {the bench on rca16_ama2_k4 with kit cells of a routed netlist} 
             "    sg13g2_fill_1 filler0 ();"
             "    sg13g2_fill_2 filler1 ();"
             "endmodule"} \n]] $text]
+    if {[regexp -all {sum_buffered} $text] != 3} {
+        error "the writer's netlist no longer holds the nets that the test rewires"
+    }
     set routed [scratch routed.v $text]
     icarus::main [list --dir [file join $scratch runs] --netlist $routed rca16_ama2_k4]
 } -result 0 -match glob -output [join {
