@@ -80,9 +80,12 @@ icarus-routed:
 signoff:
 	signoff run signoff/hapra.toml
 
+# signoff runs beside the Icarus bench, and its report follows the bench's
 test: unit all access
 	iverilog -o build/verilog/hapra.vvp build/verilog/hapra.v
-	$(MAKE) --no-print-directory signoff
+	@$(MAKE) --no-print-directory signoff > build/signoff.txt 2>&1 & signoff=$$!; status=0; \
+	$(MAKE) --no-print-directory icarus icarus-routed || status=1; \
+	wait $$signoff || status=1; cat build/signoff.txt; exit $$status
 
 corners study:
 	@echo "make $@: not built yet (the ff Liberty and the study come with later build steps)"; exit 1

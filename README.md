@@ -17,8 +17,8 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 
 ## Use
 
-    make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss) and Verilog under build/
-    make test    # unit tests, make, the pin-access run, then signoff run signoff/hapra.toml
+    make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss), Verilog and the routed blocks under build/
+    make test    # unit tests, make, the pin-access run, then signoff run signoff/hapra.toml beside the Icarus bench
 
 model/reference.py holds the intended function of every cell and of the 16-bit ripple-carry blocks, written from the papers' truth tables alone. The project's tests and benches compare against it, and its command line serves them.
 
@@ -71,17 +71,46 @@ An energy under 1 fJ is held to 0.1 fJ, because the supply current stays above t
 
 A failed ngspice run, a missing, empty or garbled `wrdata` file or leakage line, a Liberty that cannot be read, has other units or lacks the power template, and an output that has not settled make the bench exit non-zero with no figure.
 
+## Blocks
+
+The block writer, block/rca16.tcl, writes a registered 16-bit ripple-carry adder into build/block/BLOCK: its structural netlist (BLOCK.v), its constraints (BLOCK.sdc, a 5 ns clock on clk), the flow's config.mk and dont_touch.tcl. Every input and output passes through a sg13g2_dfrbpq_1 on clk with the asynchronous reset rst_n, 50 flip-flops in all. Each full adder's instances are named adderN, or adderN_ROLE where a bit takes several cells, and the carry into bit N is carry[N].
+
+| port | direction | width |
+|---|---|---|
+| clk, rst_n | input | 1 |
+| a, b | input | 16 |
+| ci | input | 1 |
+| s | output | 16 |
+| co | output | 1 |
+
+| block | full adders from bit 0 up | routed by `make` |
+|---|---|---|
+| rca16_exact | 16 hapra_mafa_1 | yes |
+| rca16_kit | 16 full adders of kit gates: sg13g2_xor2_1 for A ^ B and for the sum, sg13g2_and2_1 and sg13g2_a21o_1 for the carry, with the carry on A1 of the a21o and B of the second xor2 | yes |
+| rca16_ama2_k4, rca16_ama2_k8 | 4 or 8 hapra_ama2_1, hapra_mafa_1 above | k = 8 |
+| rca16_ama4_k4, rca16_ama4_k8 | 4 or 8 hapra_ama4_1, hapra_mafa_1 above | k = 8 |
+| hapra_library | 4 hapra_ama4_1, 4 hapra_ama2_1, 6 hapra_mafa_1, then 2 exact full adders of three hapra_maji_1 and two sg13g2_inv_1 each | yes, the routed block of signoff |
+
+The carry pins of rca16_kit are the faster ones, which a mapper would give a late carry. The majority full adder of hapra_library takes CO from the first inverting majority through an inverter, and S = !maj(CO, !maj(A, B, !CI), !CI).
+
+`make route` places and routes hapra_library, rca16_exact, rca16_kit and the k = 8 blocks with OpenROAD-flow-scripts on its ihp-sg13g2 platform ($FLOW_HOME, /opt/orfs/flow by default). block/route.tcl starts every flow at once, each in build/flow/BLOCK with a whole share of the cores (`nproc` over the number of blocks, rounded up), and prints each block's time in core-minutes. Another list of blocks can be given (`make route ROUTED="rca16_ama2_k4 rca16_ama4_k4"`). Each block is run by one `make finish` of the flow, because with SYNTH_NETLIST_FILES the flow writes no canonical RTLIL and every later call would start again from synthesis.
+
+| setting | value |
+|---|---|
+| SYNTH_NETLIST_FILES | the writer's netlist, so synthesis never changes it |
+| ADDITIONAL_LEFS, ADDITIONAL_GDS | build/lef and build/gds of the block's hapra cells, the GDS written from the same build/mag as the layout that signoff judges |
+| ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS | build/lib/hapra_tt.lib and build/lib/hapra_ss.lib |
+| ADDITIONAL_FAST_LIBS | build/lib/hapra_ff.lib once `make corners` writes it; not set until then |
+| FILL_CELLS | sg13g2_fill_1 and sg13g2_fill_2 |
+| DIE_AREA, CORE_AREA | 140 by 140 um, with a 100 by 100 um core 20 um inside it for the platform's power ring |
+| PRE_FLOORPLAN_TCL | dont_touch.tcl |
+| tracks, routing layers | the platform's make_tracks.tcl, Metal2 to Metal5 |
+
+The platform builds LIB_FILES from its typical files alone and leaves ADDITIONAL_LIBS out, so OpenROAD would time nothing through the adder if the Liberty came in there. Test block-2.1 reads `make print-LIB_FILES` for hapra_tt.lib. The Liberty gives each family one footprint, so the resizer may swap drives. dont_touch.tcl therefore marks every adderN instance and the carry and sum nets dont_touch before the floorplan. It joins VDD and VSS first, because the flow's global_connect skips dont_touch instances (ODB-0383) and the routed block would otherwise leave every adder's supplies open. After each flow, check/cells.tcl holds the routed netlist (6_final.v) to the written one: every adder instance must be there with its master, no other instance may be named adderN, and the count of each hapra cell must match. Flip-flops, buffers and inverters that the flow adds outside the adders are its own. signoff's routed check judges hapra_library: it must use every cell of the library as now drawn and pass the kit's DRC and LVS.
+
 ## Icarus bench
 
-The Icarus bench, bench/icarus.tcl, simulates the registered 16-bit blocks in Icarus Verilog and holds their errors to model/reference.py. `make icarus` writes the structural netlists with block/rca16.tcl (build/block/BLOCK/BLOCK.v) and runs the bench on every block in the table. `make icarus-routed` runs it on the routed netlist of hapra_library (build/flow/hapra_library/results/ihp-sg13g2/hapra_library/base/6_final.v), with the run folder under build/icarus/routed. The kit's Verilog also serves the buffer, antenna and fill cells that the flow may add.
-
-| block | full adders from bit 0 up |
-|---|---|
-| rca16_exact | 16 hapra_mafa_1 |
-| rca16_kit | 16 full adders of kit gates |
-| rca16_ama2_k4, rca16_ama2_k8 | 4 or 8 hapra_ama2_1, hapra_mafa_1 above |
-| rca16_ama4_k4, rca16_ama4_k8 | 4 or 8 hapra_ama4_1, hapra_mafa_1 above |
-| hapra_library | 4 hapra_ama4_1, 4 hapra_ama2_1, 6 hapra_mafa_1, then 2 exact adders of three hapra_maji_1 and two sg13g2_inv_1 each |
+The Icarus bench, bench/icarus.tcl, simulates the registered 16-bit blocks in Icarus Verilog and holds their errors to model/reference.py. `make icarus` writes the structural netlists with block/rca16.tcl (build/block/BLOCK/BLOCK.v) and runs the bench on every block of the table above. `make icarus-routed` runs it on the routed netlist of hapra_library (build/flow/hapra_library/results/ihp-sg13g2/hapra_library/base/6_final.v), with the run folder under build/icarus/routed. The kit's Verilog also serves the buffer, antenna and fill cells that the flow adds. `make test` runs both while signoff runs.
 
 Each netlist is compiled with views/verilog/hapra.v and the kit's sg13g2_stdcell.v and sg13g2_udp.v, and simulated without delays. Icarus 12 leaves the delayed nets of the kit's $setuphold undriven, so its flip-flops read x, and the bench stops when iverilog or vvp is older than 13. The testbench is written into the block's run folder under build/icarus. It resets the block, applies the pairs of `model/reference.py pairs 10000 1` one a clock cycle on the falling edge, and writes a, b, ci, s and co of each pair after the second rising edge, once the pair has passed the input and output registers. The signed error of a pair is the simulated {co, s} less a + b + ci. The histogram of these errors must equal `model/reference.py histogram BLOCK 10000 1` in every bin. `--seed` gives another seed, and `--netlist` simulates another netlist of one block.
 
@@ -100,13 +129,13 @@ A failed iverilog or vvp run, a missing output file, a garbled output line, an x
 | signoff | the project's sign-off (DRC, abutment, LVS, extraction, LEF, logic, Liberty and its arcs against ngspice, rebuilt views, faults); only a last line SIGNOFF PASS is signed off |
 | Magic 8.3 with the kit's tech file | layout, GDS and LEF |
 | KLayout and the kit's DRC deck | run by signoff |
-| OpenROAD with OpenROAD-flow-scripts' ihp-sg13g2 platform | pin access of every built cell (check/access.tcl, in `make test`). A warning from OpenROAD's LEF parser fails the run. |
+| OpenROAD with OpenROAD-flow-scripts' ihp-sg13g2 platform | pin access of every built cell (check/access.tcl, in `make test`), and placement and routing of the blocks (block/route.tcl, in `make`). A warning from OpenROAD's LEF parser fails the pin-access run. |
 | ngspice 45 | the characteriser (char/), and run by signoff |
 | Icarus Verilog 13 | compile check of the Verilog models in `make test`, and the Icarus bench of the 16-bit blocks (bench/icarus.tcl, `make icarus`) |
 | tclsh 8.6 with tcltest | generators, project checks and their tests |
 | Python 3.11 with pytest | the reference model and its tests (model/, in `make unit`) |
 
-The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=ihp-sg13g2, because the machine's default PDK is another kit. .ci/run installs make, patch (which signoff needs to plant faults) and tcl8.6 from Debian where they are missing. When the python3 first on PATH cannot import pytest, .ci/run installs it for that python3, with Debian's python3-pytest if it is Debian's own python3 and with pip otherwise (the machine's python3 is pyenv's 3.11, which Debian's package does not serve), and fails if pytest still cannot be imported. signoff, Magic 8.3, KLayout, ngspice 45, Icarus Verilog 13 and OpenROAD with the platform under $FLOW_HOME are taken from the machine, and .ci/run fails when one is missing. Debian serves no signoff, no Magic and no OpenROAD, and its ngspice (44) and Icarus (12) are older than the versions the project was run with.
+The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=ihp-sg13g2, because the machine's default PDK is another kit. .ci/run installs make, patch (which signoff needs to plant faults) and tcl8.6 from Debian where they are missing. When the python3 first on PATH cannot import pytest, .ci/run installs it for that python3, with Debian's python3-pytest if it is Debian's own python3 and with pip otherwise (the machine's python3 is pyenv's 3.11, which Debian's package does not serve), and fails if pytest still cannot be imported. signoff, Magic 8.3, KLayout, ngspice 45, Icarus Verilog 13, Yosys (which the flow runs even on a given netlist) and OpenROAD with the platform under $FLOW_HOME are taken from the machine, and .ci/run fails when one is missing. Debian serves no signoff, no Magic and no OpenROAD, and its ngspice (44) and Icarus (12) are older than the versions the project was run with.
 
 ## Layout of the repository
 
@@ -119,7 +148,8 @@ The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=i
 | cells/floorplan.tcl | recipe of each variant and drive: leaves, flips and wiring |
 | gen/ | writers of the layout (cell.tcl, leaf.tcl, paint.tcl, magic.tcl), LEF, CDL and Verilog, and the Liberty reader of the Verilog writer |
 | char/ | characteriser: arcs from the function, ngspice decks and their measurements, Liberty writer |
-| check/ | switch-level check of the topology table, pin-access run of the LEF in OpenROAD |
+| block/ | block writer (rca16.tcl) and the flow driver (route.tcl) |
+| check/ | switch-level check of the topology table, pin-access run of the LEF in OpenROAD, adder cells of a routed block |
 | bench/ | truth and energy benches, run by signoff on the extracted netlists, and the Icarus bench of the blocks |
 | model/ | reference.py, the intended function of every cell and block, and its pytest tests |
 | views/ | committed CDL, LEF, Verilog and Liberty |
