@@ -325,7 +325,7 @@ The router reaches a Metal1 pin with a Via1 whose Metal1 pad is 0.29 by 0.21 um 
      - CO, S
      - the output strips
 
-Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make test`` runs on every built cell. It reads the ihp-sg13g2 platform's tech LEF, make_tracks.tcl and routing layers (Metal2 to Metal5, from its config.mk), and places each cell at the 224 offsets that a row can take against the tracks: 7 x origins of a 0.48 um site against the 0.42 um Metal2 tracks, 8 phases of a 3.78 um row against the 0.48 um Metal1 tracks, and the orientations R0, MX, MY and R180. Every signal pin is connected to a net. The run reads back the access points of every placed instance and the pattern that OpenROAD chose, and a pin fails when it is missing from that pattern or has fewer than two access points in any placement. Each placement is a copy of the macro under a name of its own, so that every access point read back belongs to one instance. The cells are placed apart, so neighbours in a row are not part of this run. The routed block of build step 1d is where they meet. A warning from OpenROAD's LEF parser fails the run. tests/cases/access_nowire.lef, a passing case with a NOWIREEXTENSIONATPIN statement in its header, fails on LEFPARS-2008 (test access-5.7).
+Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make test`` runs on every built cell. It reads the ihp-sg13g2 platform's tech LEF, make_tracks.tcl and routing layers (Metal2 to Metal5, from its config.mk), and places each cell at the 224 offsets that a row can take against the tracks: 7 x origins of a 0.48 um site against the 0.42 um Metal2 tracks, 8 phases of a 3.78 um row against the 0.48 um Metal1 tracks, and the orientations R0, MX, MY and R180. Every signal pin is connected to a net. The run reads back the access points of every placed instance and the pattern that OpenROAD chose, and a pin fails when it is missing from that pattern or has fewer than two access points in any placement. Each placement is a copy of the macro under a name of its own, so that every access point read back belongs to one instance. The cells are placed apart, so neighbours in a row are not part of this run. The routed blocks below are where they meet. A warning from OpenROAD's LEF parser fails the run. tests/cases/access_nowire.lef, a passing case with a NOWIREEXTENSIONATPIN statement in its header, fails on LEFPARS-2008 (test access-5.7).
 
 .. list-table::
    :header-rows: 1
@@ -412,6 +412,65 @@ Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make 
      - R0, x 0.060, y 0.420
 
 Every pin was in the chosen pattern in all 224 placements. The figures come from ``make test`` in the CI run of commit 4f98ad9 on 2026-12-19 (896 instances of four cells in 135 s on 8 threads, about 18 core-minutes). A first drawing of hapra_ama4_1 had A on its 0.16 um row only, with the CON row 0.18 um above it and free space below, and OpenROAD found no access point on A in 168 of the 224 placements. Each input of hapra_ama4_1 was then given Metal1 of its own at least 0.21 um tall. CO of hapra_mafa_1 is at the limit of two. The earlier input rows, in which CI ran 0.18 um from A and B over its whole length, are kept as tests/cases/access_old_ci.lef, and the same run gives CI no access point in any placement. Two hand counts check the run: a pin exactly the size of the via pad, boxed in at 0.18 um, admits one position and OpenROAD reports one access point, and the pin 5 nm taller admits the pad flush with either edge and gives two (tests/cases/access_counts.lef). The kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1, run once through the same check while the bars were drawn, had at least three access points on every pin.
+
+Routed blocks
+-------------
+
+Every built cell is placed and routed in registered 16-bit ripple-carry adders by OpenROAD-flow-scripts on its ihp-sg13g2 platform, with the platform's tracks, on a 100 by 100 um core (the README, section Blocks). hapra_library uses every cell of the library: 4 hapra_ama4_1, 4 hapra_ama2_1 and 6 hapra_mafa_1 in bits 0 to 13, and 6 hapra_maji_1 in bits 14 and 15, where each bit is an exact full adder of three inverting majorities and two sg13g2_inv_1. It is the block of signoff's routed check, which found every hapra cell in its GDS as now drawn and passed the kit's DRC and LVS on it (6 of 6 items). The Icarus bench found the error histogram of its routed netlist equal to the reference in all 474 bins of 10,000 pairs. With this block the four built cells pass every check of ``signoff run`` and route in a real block.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - adder cells
+     - routing, core-minutes
+     - design area (um2)
+     - utilisation
+     - worst setup slack at 5 ns (ns)
+   * - hapra_library
+     - 4 hapra_ama4_1, 4 hapra_ama2_1, 6 hapra_mafa_1, 6 hapra_maji_1, 4 sg13g2_inv_1
+     - 6.6
+     - 4015
+     - 43%
+     - 2.80
+   * - rca16_exact
+     - 16 hapra_mafa_1
+     - 7.4
+     - 4066
+     - 43%
+     - 2.11
+   * - rca16_kit
+     - 32 sg13g2_xor2_1, 16 sg13g2_and2_1, 16 sg13g2_a21o_1
+     - 5.8
+     - 4385
+     - 46%
+     - 2.55
+   * - rca16_ama2_k8
+     - 8 hapra_ama2_1, 8 hapra_mafa_1
+     - 6.6
+     - 3972
+     - 42%
+     - 2.28
+   * - rca16_ama4_k8
+     - 8 hapra_ama4_1, 8 hapra_mafa_1
+     - 6.3
+     - 3979
+     - 42%
+     - 3.30
+   * - rca16_ama2_k4
+     - 4 hapra_ama2_1, 12 hapra_mafa_1
+     - 6.8
+     - 4039
+     - 43%
+     - 2.22
+   * - rca16_ama4_k4
+     - 4 hapra_ama4_1, 12 hapra_mafa_1
+     - 7.0
+     - 4023
+     - 43%
+     - 2.68
+
+The first five rows come from ``make test`` in the CI run of commit f487344 on 2026-12-20, with signoff's verdict SIGNOFF OPEN (14 checks passed, the goals of the three cells not yet drawn open). The two k = 4 blocks were routed at the same commit by ``tclsh block/route.tcl rca16_ama2_k4 rca16_ama4_k4`` on 4 threads each, outside CI, and only the flow's own reports and check/cells.tcl judged them. Every block had 0 violations after detailed routing and 0 antenna violations in the flow's logs, and check/cells.tcl found each adder instance of the written netlist in the routed one with its master. The design area and utilisation are the flow's final report and include the 50 flip-flops and the buffers and hold cells that the flow adds. The slack is the flow's, at its typical corner, with the platform's sg13g2_stdcell Liberty (0.1.3) and build/lib/hapra_tt.lib. In rca16_exact the worst path runs from b_reg0 through the carry of all 16 hapra_mafa_1 to s_reg15, so the hapra cells are timed. rca16_ama4_k8 has the most slack because CO = A in approximation 4 cuts the carry chain at bit 7. The study, not this table, gives the blocks' delay and energy.
 
 Width of hapra_mafa_1
 ---------------------

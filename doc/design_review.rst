@@ -19,7 +19,7 @@ Findings of the design review
      - serious
      - The ihp-sg13g2 platform builds LIB_FILES without ADDITIONAL_LIBS, so OpenROAD times nothing through a hapra cell, and a shared footprint lets the resizer swap drives.
      - Liberty through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, one footprint for each family, dont_touch on every adder instance of a study block.
-     - Build step 1d: a test of ``make print-LIB_FILES`` and a cell count of each routed block. Pending as review:R1.
+     - block/rca16.tcl names build/lib/hapra_tt.lib in ADDITIONAL_TYP_LIBS and build/lib/hapra_ss.lib in ADDITIONAL_SLOW_LIBS. Test block-2.1 runs the flow's ``make print-LIB_FILES`` and finds hapra_tt.lib beside the kit's typical file. dont_touch.tcl marks every adder instance and the carry and sum nets before the floorplan (test block-1.9), and after each flow check/cells.tcl holds the routed netlist to the written adders (tests block-3.1 to 3.12: a swapped master, a missing adder, a clone of a hapra cell, an added adderN instance and a garbled or missing netlist fail). In the CI run of commit f487344 on 2026-12-20 every routed block held its adders as written, and the flow's worst path of rca16_exact ran through the 16 hapra_mafa_1 on their Liberty. ADDITIONAL_FAST_LIBS waits for hapra_ff.lib. Pending as review:R1 and lib:ff.
    * - R2
      - serious
      - The study's delay measured on the wrong edge of ci still lies within the 15% and 30% windows of its OpenSTA comparison.
@@ -29,7 +29,7 @@ Findings of the design review
      - serious
      - The mean absolute error of rca16_ama2_k4 over 10,000 seeded pairs never equals the exact 1852/512.
      - The exact value is checked over the 512 low-order cases, and the sample within four standard errors.
-     - model/test_reference.py (pytest in ``make unit``): test_low_order_mae_ama2_k4 counts the 512 low-order cases and gets exactly 1852/512, and test_seeded_mae_ama2_k4_within_four_standard_errors holds the 10,000 pairs of seed 1 (3.5989, standard error 0.0388) within four standard errors of it. The Icarus histograms of build step 1d and the study's figure remain. Pending as study:mean_absolute_error.
+     - model/test_reference.py (pytest in ``make unit``): test_low_order_mae_ama2_k4 counts the 512 low-order cases and gets exactly 1852/512, and test_seeded_mae_ama2_k4_within_four_standard_errors holds the 10,000 pairs of seed 1 (3.5989, standard error 0.0388) within four standard errors of it. bench/icarus.tcl, in ``make test``, simulates rca16_ama2_k4 in Icarus on the same 512 cases and gets exactly 1852/512, and on the 10,000 pairs of seed 1 it gets 3.5989, 0.0183 from 3.6172 against a limit of 0.1554 (tests icarus-4.1 to 4.8 hold the figure just inside and just past four standard errors on both sides). The study's column remains. Pending as study:mean_absolute_error.
    * - R4
      - serious
      - Characterising every side state on full grids needs over 200 core-minutes against a budget of 50.
@@ -39,7 +39,7 @@ Findings of the design review
      - serious
      - The first CI plan took 64 to 72 minutes on 8 cores and up to 199 on 2.
      - Only hapra_library and the CI study blocks are routed, Icarus runs on structural netlists, the CI study has 20 vectors at tt, and signoff runs beside the study.
-     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). Routing, Icarus and the study are measured when they exist (build step 1d and the study), and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
+     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. The study is measured when it exists, and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
    * - R6
      - serious
      - With an empty HOME no .spiceinit is read and the kit's models fail to load. The kit's own .spiceinit finds the OSDI files through $PDK, which names another kit on these machines.
@@ -159,7 +159,7 @@ A block of 32 hapra_mafa_1, 8 hapra_maji_1 and 76 flip-flops stopped in global r
      - minor
      - The routing budget rested on a trial with site-aligned tracks, which no longer holds with the platform's tracks.
      - One block is timed again after the pin repair, and the budget row stays pending until then.
-     - Build step 1d. Pending as review:P6.
+     - Five blocks were routed on the platform's tracks after the pin repair. In the CI run of commit f487344, block/route.tcl printed 5.8 to 7.4 core-minutes a block (rca16_kit 5.8, rca16_ama4_k8 6.3, hapra_library 6.6, rca16_ama2_k8 6.6, rca16_exact 7.4), each with 0 violations after detailed routing and 0 antenna violations in the flow's logs. rca16_ama2_k4 and rca16_ama4_k4, routed by ``tclsh block/route.tcl rca16_ama2_k4 rca16_ama4_k4`` at the same commit, took 6.8 and 7.0 core-minutes on 4 threads each.
 
 Review of the second amendments
 -------------------------------
@@ -189,7 +189,7 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
      - serious
      - The carry of the kit-gate adder ripples through sg13g2_a21o_1, and the plan did not say which pin takes CI. With CI on A1, the faster pin, the two-finger point reads 0.86 and 0.95, not 0.82 and 0.89.
      - CI goes to A1 of the a21o and B of the sum's xor2 in the ripple bench and in rca16_kit alike, and the cell report gives the CI capacitance and carry energy that the sizing costs.
-     - Build steps 1d and 3. Pending as review:Q3.
+     - rca16_kit takes the carry on A1 of the a21o and B of the second xor2 in every bit (test block-1.4). The ripple bench comes with build step 3. Pending as review:Q3.
    * - Q4
      - serious
      - A C V^2 source on one rising output of a positive-unate arc gives the same 14.4 fJ when rise and fall are labelled by the input edge, or when C V^2 is subtracted on a falling output too.
@@ -199,7 +199,7 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
      - minor
      - With four approximate variants built, CI routes hapra_library and six study blocks, not five, so the routing budget was short by about a minute on 8 cores.
      - The budget counts seven routed blocks at 6 to 9 core-minutes each.
-     - Build step 1d and the study. Pending as review:Q5.
+     - CI routes hapra_library and the k = 8 blocks of every built approximate variant with rca16_exact and rca16_kit, five blocks now and seven once approximations 1 and 3 are built (build step 2). The five took 5.8 to 7.4 core-minutes each in the CI run of commit f487344 (see P6), inside the 6 to 9 of the budget or just under it, 32.7 core-minutes in all.
 
 Misses of the project's checks
 ------------------------------
@@ -229,3 +229,9 @@ Misses of the project's checks
    * - gen/lef.tcl and check/access.tcl
      - OpenROAD warned on each of the four LEF files (LEFPARS-2008, NOWIREEXTENSIONATPIN is obsolete), and the pin-access run, which reads them, passed.
      - gen/lef.tcl drops the statement, and the pin-access run fails on any message of OpenROAD's LEF parser. tests/cases/access_nowire.lef holds the statement and fails (test access-5.7).
+   * - block/rca16.tcl, first dont_touch.tcl
+     - The first routed hapra_library failed signoff's routed check on LVS (1291 nets in the layout, 1339 in the schematic), with VDD and VSS of every adder instance open in the schematic. The flow's global_connect skips dont_touch instances (ODB-0383), and the adders were marked before the floorplan.
+     - dont_touch.tcl joins VDD and VSS with global_connect before it marks the adders (test block-1.9), and the routed check passes.
+   * - block/rca16.tcl, first netlists
+     - rca16_kit and hapra_library named some instances like their output wires (adderN_half), which Verilog forbids. OpenROAD read and routed them, and iverilog refused them, so the Icarus bench failed both blocks.
+     - The wires take other names (adderN_p, adderN_g, adderN_half_n). Test block-1.10 looks for a wire named like an instance in rca16_kit, hapra_library and rca16_ama4_k8, and the Icarus bench passes every block.
