@@ -9,7 +9,7 @@ CELLS := $(foreach item,$(BUILT),hapra_$(subst /,_,$(item)))
 VIEWS := cdl lef verilog lib
 CORNERS := tt,ss
 
-# blocks of the built approximate variants; CI routes the library block and the k = 8 blocks
+# blocks of the built approximate variants; make routes all but the k = 4 blocks
 export FLOW_HOME ?= /opt/orfs/flow
 VARIANTS := $(patsubst %/1,%,$(filter ama%/1,$(BUILT)))
 BLOCKS := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)

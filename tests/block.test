@@ -185,4 +185,39 @@ test block-3.11 {two modules fail} -body {
     cells::instances "[text cells_written.v]\n[text cells_written.v]"
 } -returnCodes error -result {netlist: 2 modules, one expected}
 
+# flow driver
+source block/route.tcl
+
+test block-4.1 {a block with no written set-up fails before any flow starts} -setup {
+    set saved [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : ""}]
+    file mkdir [file join $scratch flow]
+    close [open [file join $scratch flow Makefile] w]
+    set env(FLOW_HOME) [file join $scratch flow]
+} -body {
+    route::main {rca16_nokit}
+} -cleanup {
+    if {$saved eq ""} {
+        unset env(FLOW_HOME)
+    } else {
+        set env(FLOW_HOME) $saved
+    }
+} -returnCodes error -match glob -result {rca16_nokit: no */build/block/rca16_nokit/config.mk; write it with block/rca16.tcl}
+
+test block-4.2 {a run with no block fails} -body {
+    route::main {}
+} -returnCodes error -match glob -result {usage:*}
+
+test block-4.3 {a FLOW_HOME with no flow Makefile fails} -setup {
+    set saved [expr {[info exists env(FLOW_HOME)] ? $env(FLOW_HOME) : ""}]
+    set env(FLOW_HOME) [file join $scratch noflow]
+} -body {
+    route::main {rca16_exact}
+} -cleanup {
+    if {$saved eq ""} {
+        unset env(FLOW_HOME)
+    } else {
+        set env(FLOW_HOME) $saved
+    }
+} -returnCodes error -match glob -result {no */noflow/Makefile}
+
 cleanupTests
