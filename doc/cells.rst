@@ -470,7 +470,7 @@ Every built cell is placed and routed in registered 16-bit ripple-carry adders b
      - 43%
      - 2.68
 
-The first five rows come from ``make test`` in the CI run of commit f487344 on 2026-12-20, with signoff's verdict SIGNOFF OPEN (14 checks passed, the goals of the three cells not yet drawn open). The two k = 4 blocks were routed at the same commit by ``tclsh block/route.tcl rca16_ama2_k4 rca16_ama4_k4`` on 4 threads each, outside CI, and only the flow's own reports and check/cells.tcl judged them. Every block had 0 violations after detailed routing and 0 antenna violations in the flow's logs, and check/cells.tcl found each adder instance of the written netlist in the routed one with its master. The design area and utilisation are the flow's final report and include the 50 flip-flops and the buffers and hold cells that the flow adds. The slack is the flow's, at its typical corner, with the platform's sg13g2_stdcell Liberty (0.1.3) and build/lib/hapra_tt.lib. In rca16_exact the worst path runs from b_reg0 through the carry of all 16 hapra_mafa_1 to s_reg15, so the hapra cells are timed. rca16_ama4_k8 has the most slack because CO = A in approximation 4 cuts the carry chain at bit 7. The study, not this table, gives the blocks' delay and energy.
+The first five rows come from ``make test`` in the CI run of commit f487344 on 2026-12-20, with signoff's verdict SIGNOFF OPEN (14 checks passed, the goals of the three cells not yet drawn open). The two k = 4 blocks were routed at the same commit by ``tclsh block/route.tcl rca16_ama2_k4 rca16_ama4_k4`` on 4 threads each, outside CI, and only the flow's own reports and check/cells.tcl judged them. Every block had 0 violations after detailed routing and 0 antenna violations in the flow's logs, and check/cells.tcl found each adder instance of the written netlist in the routed one with its master. The design area and utilisation are the flow's final report and include the 50 flip-flops and the buffers and hold cells that the flow adds. The slack is the flow's, at its typical corner, with the platform's sg13g2_stdcell Liberty (0.1.3) and build/lib/hapra_tt.lib. In rca16_exact the worst path runs from b_reg0 through the carry of all 16 hapra_mafa_1 to s_reg15, so the hapra cells are timed. rca16_ama4_k8 has the most slack because CO = A in approximation 4 cuts the carry chain at bit 7. The study, not this table, gives the blocks' delay and energy. Metal density was not checked on any routed block, because signoff's routed check leaves it out and the flow adds no metal fill.
 
 Width of hapra_mafa_1
 ---------------------
