@@ -15,7 +15,7 @@ VARIANTS := $(patsubst %/1,%,$(filter ama%/1,$(BUILT)))
 BLOCKS := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
 ROUTED := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k8)
 
-.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access icarus icarus-routed signoff test corners study
+.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access metal2 icarus icarus-routed signoff test corners study
 
 all: layout lef cdl lib verilog route
 
@@ -70,6 +70,10 @@ unit:
 access: lef
 	tclsh check/access.tcl $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
 
+# share of each built cell's width that a vertical Metal2 wire cannot cross, from the LEF
+metal2: lef
+	tclsh check/metal2.tcl $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
+
 # error histograms of the structural netlists against the reference model
 icarus: blocks
 	tclsh bench/icarus.tcl $(BLOCKS)
@@ -81,7 +85,7 @@ signoff:
 	signoff run signoff/hapra.toml
 
 # signoff runs beside the Icarus bench, and its report follows the bench's
-test: unit all access
+test: unit all access metal2
 	iverilog -o build/verilog/hapra.vvp build/verilog/hapra.v
 	@$(MAKE) --no-print-directory signoff > build/signoff.txt 2>&1 & signoff=$$!; status=0; \
 	$(MAKE) --no-print-directory icarus icarus-routed || status=1; \
