@@ -413,6 +413,39 @@ Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make 
 
 Every pin was in the chosen pattern in all 224 placements. The figures come from ``make test`` in the CI run of commit 4f98ad9 on 2026-12-19 (896 instances of four cells in 135 s on 8 threads, about 18 core-minutes). A first drawing of hapra_ama4_1 had A on its 0.16 um row only, with the CON row 0.18 um above it and free space below, and OpenROAD found no access point on A in 168 of the 224 placements. Each input of hapra_ama4_1 was then given Metal1 of its own at least 0.21 um tall. CO of hapra_mafa_1 is at the limit of two. The earlier input rows, in which CI ran 0.18 um from A and B over its whole length, are kept as tests/cases/access_old_ci.lef, and the same run gives CI no access point in any placement. Two hand counts check the run: a pin exactly the size of the via pad, boxed in at 0.18 um, admits one position and OpenROAD reports one access point, and the pin 5 nm taller admits the pad flush with either edge and gives two (tests/cases/access_counts.lef). The kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1, run once through the same check while the bars were drawn, had at least three access points on every pin.
 
+Metal2 blockage
+---------------
+
+The platform routes Metal2 vertically, so a horizontal Metal2 strap in a cell closes the vertical tracks it spans to routes that pass over the cell. The blockage of a cell is the share of its width at which a vertical Metal2 wire of minimum width (0.20 um), running the whole cell height, cannot be centred without coming closer than the minimum spacing (0.21 um) to a Metal2 rectangle of the LEF's obstructions or pins. Each rectangle therefore blocks its own x span grown by 0.31 um on both sides, and the grown spans are merged and clipped to the cell, because a wire centred outside the cell is judged against the neighbour. A strap is a group of Metal2 rectangles that overlap or touch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - width (um)
+     - straps
+     - Metal2 blockage (%)
+   * - hapra_mafa_1
+     - 8.160
+     - 2
+     - 85.9
+   * - hapra_maji_1
+     - 3.360
+     - 2
+     - 85.1
+   * - hapra_ama2_1
+     - 5.280
+     - 3
+     - 83.1
+   * - hapra_ama4_1
+     - 5.280
+     - 1
+     - 25.2
+
+The table was printed by ``make metal2`` at commit 7032921, which runs check/metal2.tcl on build/lef, and ``tclsh check/metal2.tcl views/lef/*.lef`` prints the same figures from the committed LEF. The width and spacing are read from the platform's tech LEF, the one that the flow reads. Its Metal2 spacing is a table whose least entry, 0.21 um, holds for every shape narrower than 0.39 um, and every Metal2 rectangle of the four cells is 0.20 um wide or less. The kit's own tech LEF under $PDK_ROOT gives the same figures.
+
+For hapra_mafa_1 the ten Metal2 rectangles of the LEF form two straps. CON spans x 0.525 to 6.130 um, with its three uprights and one tab inside that span, and SN spans x 3.525 to 6.915 um, with its upright and three tabs inside. Grown by 0.31 um, the spans become 0.215 to 6.440 um and 3.215 to 7.225 um, which overlap and merge into 0.215 to 7.225 um. That is 7.010 um of 8.160 um, or 85.9%, and test metal2-3.1 holds the script to this count. The design's estimates (hapra architecture, section Template), about 78% in hapra_mafa_1 and 13% in hapra_ama4_1, are the drawn spans alone: 0.525 to 6.915 um is 6.390 um, or 78.3% of 8.160 um, and the single strap of hapra_ama4_1 spans x 3.215 to 3.925 um, or 13.4% of 5.280 um. The wire's reach adds 0.62 um to every merged span that is not clipped, which nearly doubles the figure of hapra_ama4_1.
+
 Routed blocks
 -------------
 

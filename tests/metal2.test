@@ -91,11 +91,9 @@ test metal2-2.6 {a Metal2 pin blocks as an obstruction does} -body {
     case pin
 } -result {0 {{hapra_case_1: Metal2 blockage 32.8% of 2.500 um (1 strap)}} {}}
 
-# hapra_mafa_1 by hand, at 0.21 um spacing and 0.20 um width, so each strap grows by
-# 0.31 um on both sides: the CON strap spans x 0.525 to 6.130 um and holds the four
-# uprights and the tab, the SN strap spans 3.525 to 6.915 um and holds its upright and
-# three tabs, the two spans overlap from 3.525 to 6.130 um, and the merged blocked
-# span is 0.215 to 7.225 um, 7.010 um of 8.160, or 85.9%
+# hapra_mafa_1 by hand: CON x 0.525 to 6.130 um and SN x 3.525 to 6.915 um, the other
+# eight rectangles inside them, grown by 0.21 + 0.20 / 2 = 0.31 um to 0.215 to 6.440
+# and 3.215 to 7.225 um, merged to 0.215 to 7.225 um, 7.010 of 8.160 um = 85.9%
 test metal2-3.1 {hapra_mafa_1 as committed, against the count by hand} -body {
     lassign [run views/lef/hapra_mafa_1.lef] code output error
     list $code [lindex $output end] $error [spans views/lef/hapra_mafa_1.lef [metal2::rule [metal2::default_tech]]] \

@@ -19,6 +19,7 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 
     make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss), Verilog and the routed blocks under build/
     make test    # unit tests, make, the pin-access run, then signoff run signoff/hapra.toml beside the Icarus bench
+    make metal2  # Metal2 blockage of every built cell, from its LEF (check/metal2.tcl)
 
 model/reference.py holds the intended function of every cell and of the 16-bit ripple-carry blocks, written from the papers' truth tables alone. The project's tests and benches compare against it, and its command line serves them.
 
