@@ -4,7 +4,7 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
 # variant and drive of every cell that has a recipe
-BUILT := mafa/1 maji/1 ama2/1 ama4/1
+BUILT := mafa/1 maji/1 ama2/1 ama4/1 ama1/1 ama3/1
 CELLS := $(foreach item,$(BUILT),hapra_$(subst /,_,$(item)))
 VIEWS := cdl lef verilog lib
 CORNERS := tt,ss

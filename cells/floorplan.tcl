@@ -124,3 +124,94 @@ set wiring(ama4,1) {
     pin CO metal1 {*}[strip_box [x coinv.out]]
     pin S metal1 {*}[strip_box [x sum4_1.s]]
 }
+
+set outputs(ama3) {CO S}
+
+# CO inverter on the carry's first supply node, then the two S inverters
+set recipe(ama3,1) {
+    leaf inverter_1 $margin -as coinv -signals {IN CON}
+    leaf carry1_1 [expr {[x coinv.supply] - [x_local carry1_1 vss1]}] -as carry
+    leaf inverters_1 [expr {[right carry] + $rule(activ_space)}] -as pair
+}
+
+# CON along the pt row from the CO inverter's gate to X, which the caller closes
+proc carry_con {x} {
+    global geometry
+    set c [expr {$::rule(cont)/2.0}]
+    set top [expr {$geometry(pt) + 2*$c}]
+    shape metal1 [expr {[pad coinv.g] - $c}] $geometry(pt) $x $top
+    shape metal1 [expr {[pad coinv.g] - $c}] $geometry(r3) [expr {[pad coinv.g] + $c}] $top
+}
+
+# CI, A and B each hold a block that takes a Via1 pad, left of and right of the CON strap
+set wiring(ama3,1) {
+    set c [expr {$rule(cont)/2.0}]
+    set space $rule(metal1_space)
+    carry_con [expr {[pad pair.g1] + $c}]
+    shape metal1 [expr {[pad pair.g1] - $c}] $geometry(r3) [expr {[pad pair.g1] + $c}] [expr {$geometry(pt) + 2*$c}]
+    set top [expr {$geometry(pt_via) - 0.145 - $space}]
+    lassign $geometry(r1_line) low -
+    lassign $geometry(r2_line) ci_bottom -
+    lassign $geometry(r3_line) - a_top
+
+    set ci_left [expr {[pad coinv.g] + $c + $space}]
+    set ci_right [expr {[pad carry.g2] + $c + 0.05}]
+    pin CI metal1 {*}[bar $ci_left $ci_bottom $ci_right $top]
+
+    set b_left [expr {$ci_right + $space}]
+    set b_right [expr {[x carry.n1b] + 0.1}]
+    set b_top [expr {$low + $access(bar_height)}]
+    line r1 B {} $b_left
+    pin B metal1 {*}[bar $b_left $low $b_right $b_top]
+
+    set a_bottom [expr {$b_top + $space}]
+    pin A metal1 {*}[bar [expr {[x carry.g3] + 0.16}] $a_bottom [expr {[x carry.n1b] + 0.2}] $a_top]
+
+    pin CO metal1 {*}[strip_box [x coinv.out]]
+    pin S metal1 {*}[strip_box [x pair.s]]
+}
+
+set outputs(ama1) {CO S}
+
+# CO inverter on the carry's first supply node, then the sum stage with the S inverter
+set recipe(ama1,1) {
+    leaf inverter_1 $margin -as coinv -signals {IN CON}
+    leaf carry1_1 [expr {[x coinv.supply] - [x_local carry1_1 vss1]}] -as carry
+    leaf sum1_1 [expr {[right carry] + $rule(activ_space)}] -as sum
+}
+
+set wiring(ama1,1) {
+    set c [expr {$rule(cont)/2.0}]
+    carry_con [x sum.vss1]
+
+    # CON down in metal2 on the sum's supply column to the nmos link row, along it to the CON gate
+    set low [expr {$geometry(nt) + 0.05}]
+    via_stack [x sum.vss1] $geometry(pt_via) 0.16 0.145
+    via_stack [x sum.vss1] $low 0.15 0.11
+    metal2 [x sum.vss1] $low [x sum.vss1] $geometry(pt_via)
+    shape metal1 [x sum.vss1] $geometry(nt) [expr {[pad sum.g5] + $c}] [expr {$geometry(nt) + 2*$c}]
+    shape metal1 [expr {[pad sum.g5] - $c}] $geometry(nt) [expr {[pad sum.g5] + $c}] $geometry(r1)
+
+    # B and A take their Via1 pads left of the CON strap, CI over the sum's p3 link
+    set space $rule(metal1_space)
+    set top [expr {$geometry(pt) - $space}]
+    lassign $geometry(r1_line) low -
+    lassign $geometry(r2_line) ci_bottom ci_top
+    lassign $geometry(r3_line) a_bottom a_top
+    set left [expr {[x coinv.out] + $c + $space}]
+    set ci_left [expr {[pad carry.g2] - $c - 0.05}]
+    set b_top [expr {$low + $access(bar_height)}]
+    bar $left $low [expr {$ci_left - $space}] $b_top
+    pin B metal1 {*}[line r1 B $left]
+
+    set a_left [expr {[pad coinv.g] + $c + $space}]
+    shape metal1 $a_left [expr {$b_top + $space}] [expr {$ci_left - $space}] $top
+    pin A metal1 {*}[line r3 A $a_left]
+
+    set a_right [expr {[pad sum.g2] + $c + 0.05}]
+    bar [expr {$a_right + $space}] $ci_bottom [expr {[x sum.sn] - 0.1}] $top
+    pin CI metal1 {*}[line r2 CI]
+
+    pin CO metal1 {*}[strip_box [x coinv.out]]
+    pin S metal1 {*}[strip_box [x sum.s]]
+}

@@ -17,3 +17,13 @@ set function(hapra_ama4_1) {
     CO {A}
     S  {CI & (~A | B)}
 }
+
+set function(hapra_ama1_1) {
+    CO {B | (A & CI)}
+    S  {CI & ~(A ^ B)}
+}
+
+set function(hapra_ama3_1) {
+    CO {B | (A & CI)}
+    S  {~(B | (A & CI))}
+}

@@ -76,4 +76,38 @@ set devices(hapra_ama4_1) [concat {
     MP10 sg13_lv_pmos SN  CI  VDD VDD 1.00 0.13
 } $output_stage]
 
-set cells {hapra_mafa_1 hapra_maji_1 hapra_ama2_1 hapra_ama4_1}
+# approximation 1: CO = B | A & CI from the carry stage less MN1, MN4 (n2 joined to VSS)
+# and MP0. The sum stage keeps MN7 alone on n3 and drops MP7, so that SN = !(CI & CON |
+# A & B & CI); MP9 and MP11 are shorted, which leaves MP10 pulling SN up whenever CI is 0
+set ama1_carry {
+    MN0  sg13_lv_nmos n1  A   VSS VSS 0.70 0.13
+    MN2  sg13_lv_nmos CON CI  n1  VSS 0.70 0.13
+    MN3  sg13_lv_nmos CON B   VSS VSS 0.70 0.13
+    MP1  sg13_lv_pmos p1  B   VDD VDD 1.00 0.13
+    MP2  sg13_lv_pmos CON CI  p1  VDD 1.00 0.13
+    MP3  sg13_lv_pmos CON B   p2  VDD 1.00 0.13
+    MP4  sg13_lv_pmos p2  A   VDD VDD 1.00 0.13
+}
+set ports(hapra_ama1_1) {CO S A B CI VDD VSS}
+set inputs(hapra_ama1_1) {A B CI}
+set devices(hapra_ama1_1) [concat $ama1_carry {
+    MN7  sg13_lv_nmos n3  CI  VSS VSS 0.70 0.13
+    MN8  sg13_lv_nmos SN  CON n3  VSS 0.70 0.13
+    MN9  sg13_lv_nmos SN  B   n4  VSS 0.70 0.13
+    MN10 sg13_lv_nmos n4  CI  n5  VSS 0.70 0.13
+    MN11 sg13_lv_nmos n5  A   VSS VSS 0.70 0.13
+    MP5  sg13_lv_pmos p3  A   VDD VDD 1.00 0.13
+    MP6  sg13_lv_pmos p3  B   VDD VDD 1.00 0.13
+    MP8  sg13_lv_pmos SN  CON p3  VDD 1.00 0.13
+    MP10 sg13_lv_pmos SN  CI  VDD VDD 1.00 0.13
+} $output_stage]
+
+# approximation 3: the carry of approximation 1, and S = !CO from CON through two inverters of its own
+set ports(hapra_ama3_1) {CO S A B CI VDD VSS}
+set inputs(hapra_ama3_1) {A B CI}
+set devices(hapra_ama3_1) [concat $ama1_carry {
+    MN8  sg13_lv_nmos SN  CON VSS VSS 0.70 0.13
+    MP8  sg13_lv_pmos SN  CON VDD VDD 1.00 0.13
+} $output_stage]
+
+set cells {hapra_mafa_1 hapra_maji_1 hapra_ama2_1 hapra_ama4_1 hapra_ama1_1 hapra_ama3_1}

@@ -10,6 +10,7 @@ set cursor 0.0
 set segment_start {}
 set last {}
 set p_gaps {}
+set n_gaps {}
 
 proc shape {layer x1 y1 x2 y2} {
     global shapes
@@ -48,22 +49,25 @@ proc end_segment {} {
     global cursor segment_start last geometry
     if {$last eq "gate"} { error "a segment must end on a contacted node" }
     set right [expr {$cursor + $::rule(cont_activ)}]
-    shape ndiff $segment_start $geometry(n_bottom) $right $geometry(n_top)
-    set from $segment_start
-    foreach gap [lsort -real -index 0 $::p_gaps] {
-        lassign $gap gap_left gap_right
-        if {$gap_left > $from} { shape pdiff $from $geometry(p_bottom) $gap_left $geometry(p_top) }
-        set from $gap_right
+    foreach {layer gaps bottom top} [list ndiff $::n_gaps $geometry(n_bottom) $geometry(n_top) \
+            pdiff $::p_gaps $geometry(p_bottom) $geometry(p_top)] {
+        set from $segment_start
+        foreach gap [lsort -real -index 0 $gaps] {
+            lassign $gap gap_left gap_right
+            if {$gap_left > $from} { shape $layer $from $bottom $gap_left $top }
+            set from $gap_right
+        }
+        if {$right > $from} { shape $layer $from $bottom $right $top }
     }
-    shape pdiff $from $geometry(p_bottom) $right $geometry(p_top)
     set ::p_gaps {}
+    set ::n_gaps {}
     set cursor [expr {$right + $::rule(activ_space)}]
     set last end
     set ::segment_right $right
     return $right
 }
 
-# node kinds per side: rail rail2 link via viat strip none
+# node kinds per side: rail rail2 link pad via viat strip none (pad: nmos only)
 proc node {name nkind pkind args} {
     global cursor last column
     if {$last eq "end" || $last eq ""} { start_segment }
@@ -90,7 +94,7 @@ proc node {name nkind pkind args} {
     set last node
 }
 
-# gate NAME SIGNAL ROW ?PAD_OFFSET? ?m1 h|v|via|none? ?jog {DX Y1 Y2}? ?only n?
+# gate NAME SIGNAL ROW ?PAD_OFFSET? ?m1 h|v|via|none? ?jog {DX Y1 Y2}? ?only n|p?
 proc gate {name signal row {dx 0.0} args} {
     global cursor last column gates geometry
     if {$last eq "node"} { set cursor [expr {$cursor + $::rule(cont_gate)}] }
@@ -115,23 +119,33 @@ proc gate {name signal row {dx 0.0} args} {
     set half [expr {$::rule(cont)/2.0 + $::rule(poly_cont)}]
     set length $::rule(gate_length)
 
-    # an nmos alone: the poly stops at its pad and the pdiff breaks under it
+    # a device on one side alone: the poly stops at its pad and the other diffusion breaks under it
     set poly_top $geometry(poly_top)
-    if {$only eq "n"} {
-        if {$jog ne ""} { error "gate $name: an nmos alone takes no jog" }
-        set poly_top [expr {$y + $half}]
-        if {$poly_top > $geometry(p_bottom) - $::rule(cont_activ) + 1e-6} {
-            error "gate $name: pad on $row is too close to the pdiff for an nmos alone"
+    set poly_bottom $geometry(poly_bottom)
+    set inset [expr {$::rule(cont_gate) - $::rule(cont_activ)}]
+    if {$only ne "" && $jog ne ""} { error "gate $name: a device on one side takes no jog" }
+    switch -- $only {
+        "" {}
+        n {
+            set poly_top [expr {$y + $half}]
+            if {$poly_top > $geometry(p_bottom) - $::rule(cont_activ) + 1e-6} {
+                error "gate $name: pad on $row is too close to the pdiff for an nmos alone"
+            }
+            lappend ::p_gaps [list [expr {$left - $inset}] [expr {$right + $inset}]]
         }
-        set inset [expr {$::rule(cont_gate) - $::rule(cont_activ)}]
-        lappend ::p_gaps [list [expr {$left - $inset}] [expr {$right + $inset}]]
-    } elseif {$only ne ""} {
-        error "gate $name: only takes n"
+        p {
+            set poly_bottom [expr {$y - $half}]
+            if {$poly_bottom < $geometry(n_top) + $::rule(cont_activ) - 1e-6} {
+                error "gate $name: pad on $row is too close to the ndiff for a pmos alone"
+            }
+            lappend ::n_gaps [list [expr {$left - $inset}] [expr {$right + $inset}]]
+        }
+        default { error "gate $name: only takes n or p" }
     }
 
     # a jog moves the gate sideways by DX between Y1 and Y2, clear of a neighbour's pad
     if {$jog eq ""} {
-        shape poly $left $geometry(poly_bottom) $right $poly_top
+        shape poly $left $poly_bottom $right $poly_top
         set reach_left $left
         set reach_right $right
     } else {
@@ -193,6 +207,7 @@ proc contact_n {kind center} {
             shape metal1 [expr {$center - $c - 0.05}] [expr {$top - 2*$c}] [expr {$center + $c + 0.05}] $top
         }
         link { link_cut ndiffc $center $geometry(nt) }
+        pad { link_cut ndiffc $center [lindex $geometry(n_rail_conts) 0] }
         via {
             cut ndiffc $center [lindex $geometry(n_rail_conts) 0]
             via_stack $center $geometry(nl_via) 0.16 0.15

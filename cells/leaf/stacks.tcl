@@ -142,3 +142,84 @@ set wires(sum4_1) {
     lassign $geometry(r3_line) bottom top
     shape metal1 [expr {[pad g7] - 0.08}] $bottom [expr {[pad g7] + 0.08}] [expr {$geometry(pt) + 2*$c}]
 }
+
+# output inverter with single rail contacts, so that the link rows pass its supply column
+set stack(inverter_1) {
+    node out strip strip
+    gate g IN r3 0.115 m1 v
+    node supply rail rail
+    end_segment
+}
+set wires(inverter_1) {}
+
+# carry of approximations 1 and 3, CON = !(B | A & CI); starts on the supply node of an
+# inverter_1. The first B drives a pmos alone, so the ndiff breaks under it and n1 is linked
+# over the nmos. CON leaves on the pt row and joins its nmos side in metal2
+set stack(carry1_1) {
+    node vss1 rail rail
+    gate g1 B r1 0.0 only p
+    node n1a link none
+    gate g2 CI r2 0.1
+    node con via viat
+    gate g3 B r1 0.07
+    node vss2 rail none
+    gate g4 A r3
+    node n1b link rail
+    end_segment
+}
+set wires(carry1_1) {
+    link n n1a n1b
+    metal2 [x con] $geometry(nl_via) [x con] $geometry(pt_via)
+}
+
+# the two inverters of S in approximation 3: SN = !CON, then S = !SN. CON comes down to
+# the left gate from the pt row, so SN joins its two sides in metal2 and reaches the right
+# gate along the nmos link row
+set stack(inverters_1) {
+    node sn via via
+    gate g1 CON r3 0.0 m1 v
+    node supply rail rail
+    gate g2 SN r1 -0.1 m1 v
+    node s strip strip
+    end_segment
+}
+set wires(inverters_1) {
+    metal2 [x sn] $geometry(nl_via) [x sn] $geometry(pu_via)
+    set c [expr {$rule(cont)/2.0}]
+    set top [expr {$geometry(nt) + 2*$c}]
+    shape metal1 [expr {[x sn] - $c}] $geometry(nl_via) [expr {[x sn] + $c}] $top
+    shape metal1 [expr {[x sn] - $c}] $geometry(nt) [expr {[pad g2] + $c}] $top
+    shape metal1 [expr {[pad g2] - $c}] $geometry(nt) [expr {[pad g2] + $c}] $geometry(r1)
+}
+
+# sum stage of approximation 1 and the S inverter in one diffusion. The first CI drives an
+# nmos alone, so the pdiff breaks under it; p3 is linked over the pmos. SN runs from its
+# nmos pad under the CON gate to n3, where it rises in metal2 to its pmos side
+set stack(sum1_1) {
+    node vss1 rail rail
+    gate g2 A r3 -0.08
+    node n5 none link
+    gate g3 CI r2 -0.1 only n
+    node vdd1 none rail
+    gate g4 B r1 -0.1
+    node sn pad link
+    gate g5 CON r1 -0.08
+    node n3 none viat
+    gate g6 CI r2 -0.09
+    node vss2 rail rail
+    gate g7 SN r3 -0.115 m1 v
+    node s strip strip
+    end_segment
+}
+set wires(sum1_1) {
+    link p n5 sn
+    set c [expr {$rule(cont)/2.0}]
+    via_stack [x n3] $geometry(nl_via) 0.16 0.15
+    shape metal1 [expr {[x sn] - $c - 0.05}] [expr {$geometry(nl_via) - 0.15}] [x n3] [expr {$geometry(nl_via) + 0.15}]
+    metal2 [x n3] $geometry(nl_via) [x n3] $geometry(pt_via)
+
+    # SN from the pmos side over the supply column, down to the S gate
+    shape metal1 [x n3] $geometry(pt) [expr {[pad g7] + 0.08}] [expr {$geometry(pt) + 2*$c}]
+    lassign $geometry(r3_line) bottom top
+    shape metal1 [expr {[pad g7] - 0.08}] $bottom [expr {[pad g7] + 0.08}] [expr {$geometry(pt) + 2*$c}]
+}

@@ -73,3 +73,43 @@ module hapra_ama4_1 (CO, S, A, B, CI);
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module hapra_ama1_1 (CO, S, A, B, CI);
+    output CO, S;
+    input A, B, CI;
+
+    assign CO = B | (A & CI);
+    assign S = CI & ~(A ^ B);
+
+    specify
+        if (B == 1'b0 && CI == 1'b1) (A => CO) = (0.118, 0.151);
+        if ((A == 1'b0 && CI == 1'b0) || (A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => CO) = (0.081, 0.149);
+        if (A == 1'b1 && B == 1'b0) (CI => CO) = (0.103, 0.132);
+        if (B == 1'b1 && CI == 1'b1) (A => S) = (0.120, 0.118);
+        if (B == 1'b0 && CI == 1'b1) (A => S) = (0.205, 0.177);
+        if (A == 1'b1 && CI == 1'b1) (B => S) = (0.109, 0.103);
+        if (A == 1'b0 && CI == 1'b1) (B => S) = (0.203, 0.153);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (CI => S) = (0.121, 0.074);
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module hapra_ama3_1 (CO, S, A, B, CI);
+    output CO, S;
+    input A, B, CI;
+
+    assign CO = B | (A & CI);
+    assign S = ~(B | (A & CI));
+
+    specify
+        if (B == 1'b0 && CI == 1'b1) (A => CO) = (0.111, 0.140);
+        if ((A == 1'b0 && CI == 1'b0) || (A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => CO) = (0.077, 0.138);
+        if (A == 1'b1 && B == 1'b0) (CI => CO) = (0.105, 0.130);
+        if (B == 1'b0 && CI == 1'b1) (A => S) = (0.171, 0.136);
+        if ((A == 1'b0 && CI == 1'b0) || (A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => S) = (0.169, 0.102);
+        if (A == 1'b1 && B == 1'b0) (CI => S) = (0.161, 0.130);
+    endspecify
+endmodule
+`endcelldefine
