@@ -14,7 +14,7 @@ namespace eval rca16 {
     variable core {20 20 120 120}
 
     # bit kinds of hapra_library from bit 0 up
-    variable library {ama4 ama4 ama4 ama4 ama2 ama2 ama2 ama2
+    variable library {ama4 ama4 ama3 ama3 ama2 ama2 ama1 ama1
         mafa mafa mafa mafa mafa mafa majority majority}
 }
 

@@ -20,7 +20,7 @@ VARIANTS = ("ama1", "ama2", "ama3", "ama4")
 # blocks not named by variant and k, from bit 0 up; bits 14 and 15 of hapra_library are exact
 # adders of three inverting majorities, and rca16_kit is exact in kit gates
 NAMED_BLOCKS = {
-    "hapra_library": ("ama4",) * 4 + ("ama2",) * 4 + ("exact",) * 8,
+    "hapra_library": ("ama4",) * 2 + ("ama3",) * 2 + ("ama2",) * 2 + ("ama1",) * 2 + ("exact",) * 8,
     "rca16_kit": ("exact",) * WIDTH,
 }
 

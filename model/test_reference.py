@@ -181,11 +181,14 @@ def test_block_names():
 
 
 def test_library_block_by_hand():
-    # bits 0-3 approximation 4 give 9 with no carry, bits 4-7 approximation 2 give 0xF, the upper byte 0x12 + 0x0F
-    assert reference.block_bits("hapra_library") == ("ama4",) * 4 + ("ama2",) * 4 + ("exact",) * 8
-    assert reference.add(0x1234, 0x0F0F, 1, reference.block_bits("hapra_library")) == 0x21F9
-    assert reference.block_histogram([(0x1234, 0x0F0F, 1)], "hapra_library") == {0x21F9 - 0x2144: 1}
-    assert reference.block_histogram([(0, 0, 0), (0xFFFF, 0x0001, 0)], "hapra_library") == {0: 1, 0xF0: 1}
+    # bits 0 and 1 (approximation 4) give binary 01 with no carry out, bits 2 and 3 (approximation 3)
+    # 00 with a carry, bits 4 and 5 (approximation 2) 00 with a carry, bits 6 and 7 (approximation 1)
+    # 01 with no carry, and the upper byte 0x12 + 0x0F
+    assert reference.block_bits("hapra_library") == (
+        ("ama4",) * 2 + ("ama3",) * 2 + ("ama2",) * 2 + ("ama1",) * 2 + ("exact",) * 8)
+    assert reference.add(0x1234, 0x0F0F, 1, reference.block_bits("hapra_library")) == 0x2141
+    assert reference.block_histogram([(0x1234, 0x0F0F, 1)], "hapra_library") == {0x2141 - 0x2144: 1}
+    assert reference.block_histogram([(0, 0, 0), (0xFFFF, 0x0001, 0)], "hapra_library") == {0: 1, 0x3C: 1}
 
 
 def test_block_bits_of_study_blocks():
