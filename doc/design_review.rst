@@ -89,7 +89,7 @@ Findings of the design review
 Cases of the second review
 --------------------------
 
-C1 was shown with the planned netlist in ngspice, and C2 and C3 were checked against the plan by reading. Each holds for the plan, so its rule is written into the part's entry on signoff/pending and is checked when the part is built. Of the parts they name, only hapra_ama2_1 is built.
+C1 was shown with the planned netlist in ngspice, and C2 and C3 were checked against the plan by reading. Each holds for the plan, so its rule is written into the part's entry on signoff/pending and is checked when the part is built. Of the parts they name, hapra_ama2_1 and hapra_ama3_1 are built.
 
 .. list-table::
    :header-rows: 1
@@ -104,7 +104,7 @@ C1 was shown with the planned netlist in ngspice, and C2 and C3 were checked aga
      - serious
      - hapra_ama2_1 as planned (14 transistors) drives S from the CO pin, so S switches only after CO and its delay grows with the CO load, which the S tables do not index. hapra_ama2_2 and hapra_ama3_1 share the fault.
      - S is driven from CON through its own two inverters, so that no output pin feeds another. The planned counts rise by two transistors each (16 for hapra_ama2_1, 13 for hapra_ama3_1, 20 for hapra_ama2_2), and the cell report lists the difference from the papers.
-     - Shown by ``tclsh doc/probes/run.tcl doc/probes/c1_ama2_s_from_co.sp`` (the planned netlist with hapra's device sizes, tt, 6 fF on S): after A rises, S falls 132 ps later with 1 fF on CO and 1231 ps later with 300 fF, and CO rises 92 and 1021 ps later. By hand, 300 fF charged to half of VDD by the 173 uA that the 1.00 um pmos gives there (``doc/probes/pmos_current.sp``, an ngspice operating point) takes 1.04 ns, against the simulated 0.93 ns increase of the CO delay. hapra_ama2_1 is built with S from CON through two inverters of its own, 16 transistors. The same probe on its extracted netlist (``tclsh doc/probes/run.tcl doc/probes/c1_ama2_built.sp`` after ``signoff extract signoff/hapra.toml``, tt, 6 fF on S) gives an S delay of 136 ps with 1 fF on CO and 132 ps with 300 fF, while CO moves from 88 to 1025 ps. The planned netlist, run again beside it, gave 132 and 1231 ps. hapra_ama3_1 and hapra_ama2_2 must show the same (build steps 2 and 3). Pending as cell:hapra_ama3_1 and cell:hapra_ama2_2.
+     - Shown by ``tclsh doc/probes/run.tcl doc/probes/c1_ama2_s_from_co.sp`` (the planned netlist with hapra's device sizes, tt, 6 fF on S): after A rises, S falls 132 ps later with 1 fF on CO and 1231 ps later with 300 fF, and CO rises 92 and 1021 ps later. By hand, 300 fF charged to half of VDD by the 173 uA that the 1.00 um pmos gives there (``doc/probes/pmos_current.sp``, an ngspice operating point) takes 1.04 ns, against the simulated 0.93 ns increase of the CO delay. hapra_ama2_1 is built with S from CON through two inverters of its own, 16 transistors. The same probe on its extracted netlist (``tclsh doc/probes/run.tcl doc/probes/c1_ama2_built.sp`` after ``signoff extract signoff/hapra.toml``, tt, 6 fF on S) gives an S delay of 136 ps with 1 fF on CO and 132 ps with 300 fF, while CO moves from 88 to 1025 ps. The planned netlist, run again beside it, gave 132 and 1231 ps. hapra_ama3_1 is built the same way, 13 transistors, and ``tclsh doc/probes/run.tcl doc/probes/c1_ama3_built.sp`` on its extracted netlist (B = 0, CI = 1, so that A moves both outputs) gives an S delay of 136 ps with 1 fF on CO and 132 ps with 300 fF, while CO moves from 87 to 1024 ps. hapra_ama2_2 must show the same (build step 3). Pending as cell:hapra_ama2_2.
    * - C2
      - serious
      - A vector whose outputs pulse and return (rca16_exact from 0x8000 + 0 to 0x7FFF + 1) changes no output, so the study drops it, although it is among the slowest. A last-settling bit that returns is ignored, and the energy integral stops at the 50% crossing.

@@ -8,8 +8,10 @@ hapra is an open library of exact and approximate mirror full-adder cells for IH
 | hapra_maji_1 | inverting majority, Y = !maj(A, B, C) | 7 | 10 |
 | hapra_ama2_1 | approximation 2 of the mirror adder: exact CO, S = !CO (wrong in rows 000 and 111) | 11 | 16 |
 | hapra_ama4_1 | approximation 4 of the mirror adder: CO = A, S = CI & (!A \| B) (three S and two CO rows wrong) | 11 | 15 |
+| hapra_ama1_1 | approximation 1 of the mirror adder: CO = B \| A & CI, S = CI & !(A ^ B) (S wrong in rows 010 and 100, CO in 010) | 14 | 20 |
+| hapra_ama3_1 | approximation 3 of the mirror adder: CO of approximation 1, S = !CO (S wrong in rows 000, 010 and 111, CO in 010) | 10 | 13 |
 
-Approximations 1 and 3, the drive-2 cells and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst and the project's design review is doc/design_review.rst.
+The drive-2 cells and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst and the project's design review is doc/design_review.rst.
 
 ## Baseline
 
@@ -18,7 +20,7 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 ## Use
 
     make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss), Verilog and the routed blocks under build/
-    make test    # unit tests, make, the pin-access run, then signoff run signoff/hapra.toml beside the Icarus bench
+    make test    # unit tests, make, the pin-access run and the Metal2 blockage, then signoff run signoff/hapra.toml beside the Icarus bench
     make metal2  # Metal2 blockage of every built cell, from its LEF (check/metal2.tcl)
 
 model/reference.py holds the intended function of every cell and of the 16-bit ripple-carry blocks, written from the papers' truth tables alone. The project's tests and benches compare against it, and its command line serves them.
@@ -90,7 +92,9 @@ The block writer, block/rca16.tcl, writes a registered 16-bit ripple-carry adder
 | rca16_kit | 16 full adders of kit gates: sg13g2_xor2_1 for A ^ B and for the sum, sg13g2_and2_1 and sg13g2_a21o_1 for the carry, with the carry on A1 of the a21o and B of the second xor2 | yes |
 | rca16_ama2_k4, rca16_ama2_k8 | 4 or 8 hapra_ama2_1, hapra_mafa_1 above | k = 8 |
 | rca16_ama4_k4, rca16_ama4_k8 | 4 or 8 hapra_ama4_1, hapra_mafa_1 above | k = 8 |
-| hapra_library | 4 hapra_ama4_1, 4 hapra_ama2_1, 6 hapra_mafa_1, then 2 exact full adders of three hapra_maji_1 and two sg13g2_inv_1 each | yes, the routed block of signoff |
+| rca16_ama1_k4, rca16_ama1_k8 | 4 or 8 hapra_ama1_1, hapra_mafa_1 above | k = 8 |
+| rca16_ama3_k4, rca16_ama3_k8 | 4 or 8 hapra_ama3_1, hapra_mafa_1 above | k = 8 |
+| hapra_library | 2 hapra_ama4_1, 2 hapra_ama3_1, 2 hapra_ama2_1, 2 hapra_ama1_1, 6 hapra_mafa_1, then 2 exact full adders of three hapra_maji_1 and two sg13g2_inv_1 each | yes, the routed block of signoff |
 
 The carry pins of rca16_kit are the faster ones, which a mapper would give a late carry. The majority full adder of hapra_library takes CO from the first inverting majority through an inverter, and S = !maj(CO, !maj(A, B, !CI), !CI).
 
