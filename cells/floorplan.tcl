@@ -173,45 +173,42 @@ set wiring(ama3,1) {
 
 set outputs(ama1) {CO S}
 
-# CO inverter on the carry's first supply node, then the sum stage with the S inverter
+# S inverter, sum stage, carry and CO inverter in one diffusion
 set recipe(ama1,1) {
-    leaf inverter_1 $margin -as coinv -signals {IN CON}
-    leaf carry1_1 [expr {[x coinv.supply] - [x_local carry1_1 vss1]}] -as carry
-    leaf sum1_1 [expr {[right carry] + $rule(activ_space)}] -as sum
+    leaf adder1_1 $margin -as adder
 }
 
+# each input holds a bar of its own: CI over the sum stage, A up into the pmos between the
+# p3 link and the CON row, and B over r1 and r2 at its right end, where CI has stepped up to r3
 set wiring(ama1,1) {
     set c [expr {$rule(cont)/2.0}]
-    carry_con [x sum.vss1]
-
-    # CON down in metal2 on the sum's supply column to the nmos link row, along it to the CON gate
-    set low [expr {$geometry(nt) + 0.05}]
-    via_stack [x sum.vss1] $geometry(pt_via) 0.16 0.145
-    via_stack [x sum.vss1] $low 0.15 0.11
-    metal2 [x sum.vss1] $low [x sum.vss1] $geometry(pt_via)
-    shape metal1 [x sum.vss1] $geometry(nt) [expr {[pad sum.g5] + $c}] [expr {$geometry(nt) + 2*$c}]
-    shape metal1 [expr {[pad sum.g5] - $c}] $geometry(nt) [expr {[pad sum.g5] + $c}] $geometry(r1)
-
-    # B and A take their Via1 pads left of the CON strap, CI over the sum's p3 link
     set space $rule(metal1_space)
-    set top [expr {$geometry(pt) - $space}]
-    lassign $geometry(r1_line) low -
-    lassign $geometry(r2_line) ci_bottom ci_top
-    lassign $geometry(r3_line) a_bottom a_top
-    set left [expr {[x coinv.out] + $c + $space}]
-    set ci_left [expr {[pad carry.g2] - $c - 0.05}]
-    set b_top [expr {$low + $access(bar_height)}]
-    bar $left $low [expr {$ci_left - $space}] $b_top
-    pin B metal1 {*}[line r1 B $left]
+    lassign $geometry(r1_line) r1_bottom -
+    lassign $geometry(r2_line) r2_bottom r2_top
+    lassign $geometry(r3_line) r3_bottom r3_top
 
-    set a_left [expr {[pad coinv.g] + $c + $space}]
-    shape metal1 $a_left [expr {$b_top + $space}] [expr {$ci_left - $space}] $top
-    pin A metal1 {*}[line r3 A $a_left]
+    # CI: first gate on r1, bar over r2 and r3 up to the first A gate, then r2 and r3.
+    # The bar runs 1.28 um beside the p3 link, which takes the wide-line space of 0.22 um
+    set ci_left [expr {[pad adder.g1] + $c + $space}]
+    set ci_right [expr {[pad adder.g6] - $c - 0.05 - $space}]
+    shape metal1 [expr {[pad adder.g2] - $c}] $r1_bottom [expr {[pad adder.g2] + $c}] $r2_top
+    pin CI metal1 {*}[bar $ci_left $r2_bottom $ci_right [expr {$geometry(pt) - 0.22}]]
 
-    set a_right [expr {[pad sum.g2] + $c + 0.05}]
-    bar [expr {$a_right + $space}] $ci_bottom [expr {[x sum.sn] - 0.1}] $top
-    pin CI metal1 {*}[line r2 CI]
+    set a_left [expr {[x adder.p3b] + $c + 0.05 + $space}]
+    set a_right [expr {$a_left + $access(bar_length)}]
+    set step [expr {$a_right + $space}]
+    shape metal1 $ci_right $r2_bottom [expr {$step + 2*$c}] $r2_top
+    shape metal1 $step $r2_bottom [expr {$step + 2*$c}] $r3_top
+    line r3 CI $step
 
-    pin CO metal1 {*}[strip_box [x coinv.out]]
-    pin S metal1 {*}[strip_box [x sum.s]]
+    # A: its row, with a bar up into the pmos between the p3 link and the CON row
+    line r3 A
+    pin A metal1 {*}[bar $a_left $r3_bottom $a_right [expr {$geometry(pt) + 0.18}]]
+
+    # B: its row, with a bar up to r2 past the CI step
+    set b_row [line r1 B]
+    pin B metal1 {*}[bar [expr {$step + 2*$c + $space}] $r1_bottom [lindex $b_row 2] $r2_top]
+
+    pin CO metal1 {*}[strip_box [x adder.co]]
+    pin S metal1 {*}[strip_box [x adder.s]]
 }

@@ -192,34 +192,57 @@ set wires(inverters_1) {
     shape metal1 [expr {[pad g2] - $c}] $geometry(nt) [expr {[pad g2] + $c}] $geometry(r1)
 }
 
-# sum stage of approximation 1 and the S inverter in one diffusion. The first CI drives an
-# nmos alone, so the pdiff breaks under it; p3 is linked over the pmos. SN runs from its
-# nmos pad under the CON gate to n3, where it rises in metal2 to its pmos side
-set stack(sum1_1) {
-    node vss1 rail rail
-    gate g2 A r3 -0.08
-    node n5 none link
-    gate g3 CI r2 -0.1 only n
-    node vdd1 none rail
-    gate g4 B r1 -0.1
-    node sn pad link
-    gate g5 CON r1 -0.08
-    node n3 none viat
-    gate g6 CI r2 -0.09
-    node vss2 rail rail
-    gate g7 SN r3 -0.115 m1 v
+# approximation 1 in one diffusion: S inverter, sum stage, carry and CO inverter. The sum's
+# lone CI nmos (MN10) breaks the pdiff and the carry's lone B pmos (MP3) breaks the ndiff.
+# SN rises in metal2 at its pmos drain. CON rings the channel in metal1, along the nt
+# row from the sum's CON gate to the CO gate and back along the pt row to its pmos drain
+set stack(adder1_1) {
     node s strip strip
+    gate g1 SN r3 0.085 m1 v
+    node supply1 rail rail
+    gate g2 CI r1
+    node sn none viat
+    gate g3 CON r1
+    node p3a pad link
+    gate g4 B r1
+    node vdd none rail
+    gate g5 CI r2 0.0 only n
+    node p3b none link
+    gate g6 A r3 0.115
+    node supply2 rail rail
+    gate g7 A r3 0.085
+    node n1a pad none
+    gate g8 B r1 0.0 only p
+    node n1b pad link
+    gate g9 CI r3
+    node con link none
+    gate g10 B r1
+    node supply3 rail rail
+    gate g11 CON r3 -0.115 m1 v
+    node co strip strip
     end_segment
 }
-set wires(sum1_1) {
-    link p n5 sn
+set wires(adder1_1) {
     set c [expr {$rule(cont)/2.0}]
-    via_stack [x n3] $geometry(nl_via) 0.16 0.15
-    shape metal1 [expr {[x sn] - $c - 0.05}] [expr {$geometry(nl_via) - 0.15}] [x n3] [expr {$geometry(nl_via) + 0.15}]
-    metal2 [x n3] $geometry(nl_via) [x n3] $geometry(pt_via)
+    lassign $geometry(n_rail_conts) low
+    set pt_top [expr {$geometry(pt) + 2*$c}]
+    set nt_top [expr {$geometry(nt) + 2*$c}]
+    lassign $geometry(r3_line) r3_bottom
 
-    # SN from the pmos side over the supply column, down to the S gate
-    shape metal1 [x n3] $geometry(pt) [expr {[pad g7] + 0.08}] [expr {$geometry(pt) + 2*$c}]
-    lassign $geometry(r3_line) bottom top
-    shape metal1 [expr {[pad g7] - 0.08}] $bottom [expr {[pad g7] + 0.08}] [expr {$geometry(pt) + 2*$c}]
+    # p3 over the pmos, n1 under the ndiff break at the rail contacts' height
+    link p p3a p3b
+    shape metal1 [expr {[x n1a] - $c - 0.05}] $low [expr {[x n1b] + $c + 0.05}] [expr {$low + 2*$c}]
+
+    # SN: nmos drain left along the rail contacts' height, up in metal2, over to the S gate
+    via_stack [x sn] $geometry(nl_via) 0.16 0.15
+    shape metal1 [x sn] $low [x p3a] [expr {$low + 2*$c}]
+    metal2 [x sn] $geometry(nl_via) [x sn] $geometry(pt_via)
+    shape metal1 [expr {[pad g1] - $c}] $geometry(pt) [x sn] $pt_top
+    shape metal1 [expr {[pad g1] - $c}] $r3_bottom [expr {[pad g1] + $c}] $pt_top
+
+    # CON: nt row from the sum's CON gate to the CO gate, pt row back to the pmos drain
+    shape metal1 [expr {[pad g3] - $c}] $geometry(nt) [expr {[pad g11] + $c}] $nt_top
+    shape metal1 [expr {[pad g3] - $c}] $geometry(nt) [expr {[pad g3] + $c}] $geometry(r1)
+    shape metal1 [expr {[pad g11] - $c}] $geometry(nt) [expr {[pad g11] + $c}] $pt_top
+    shape metal1 [expr {[x n1b] - $c - 0.05}] $geometry(pt) [expr {[pad g11] + $c}] $pt_top
 }
