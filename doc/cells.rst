@@ -46,8 +46,8 @@ Built cells
      - 11 without output inverters (first paper, Section III), 15 with them (32-bit study, Section 3.2.2.5)
    * - hapra_ama1_1
      - CO = B | A & CI, S = CI & !(A ^ B) (approximation 1)
-     - 14
-     - 6.72
+     - 13
+     - 6.24
      - 20 (10 + 10)
      - 20
      - 16 without output inverters (first paper, Section III), 20 with them (32-bit study, Section 3.2.2.2)
@@ -181,17 +181,17 @@ The Liberty views (views/lib/hapra_tt.lib and views/lib/hapra_ss.lib) are writte
      -
    * - hapra_ama1_1
      - CO
-     - 210.5 from A
-     - 236.0 from A
-     - 320.8 from A
-     - 362.1 from A
-     - A 6.20, B 7.81, CI 7.55
+     - 204.7 from A
+     - 232.3 from B
+     - 310.9 from A
+     - 353.0 from B
+     - A 4.91, B 8.00, CI 7.56
    * -
      - S
-     - 282.7 from A
-     - 252.7 from A
-     - 433.9 from A
-     - 392.2 from A
+     - 279.4 from B
+     - 246.9 from A
+     - 425.2 from B
+     - 382.3 from A
      -
    * - hapra_ama3_1
      - CO
@@ -208,7 +208,7 @@ The Liberty views (views/lib/hapra_tt.lib and views/lib/hapra_ss.lib) are writte
      - 319.8 from A
      -
 
-The figures were printed by ``tclsh doc/probes/liberty_point.tcl views/lib/hapra_CORNER.lib 0.0966 0.0234`` on the Liberty of commit 9788569, which the CI run of that commit rebuilt and found equal to the committed files (the rebuilt check). The rows of hapra_ama1_1 and hapra_ama3_1 were printed by the same command on the Liberty of commit 3692157, where the other rows are unchanged. At this point hapra_ama4_1 is the fastest cell, because CO is A through two inverters, and the S of hapra_ama2_1 rises through one inverter more than its CO.
+The figures were printed by ``tclsh doc/probes/liberty_point.tcl views/lib/hapra_CORNER.lib 0.0966 0.0234`` on the Liberty of commit 9788569, which the CI run of that commit rebuilt and found equal to the committed files (the rebuilt check). The rows of hapra_ama1_1 and hapra_ama3_1 were printed by the same command on the Liberty of commit 68b06a5, where the other rows are unchanged. At this point hapra_ama4_1 is the fastest cell, because CO is A through two inverters, and the S of hapra_ama2_1 rises through one inverter more than its CO.
 
 Energy and leakage
 ------------------
@@ -244,9 +244,9 @@ Each output has one internal_power group for every input and side state that mov
      - 0.60, 0.40
      - 0.000, 0.000
    * - hapra_ama1_1
-     - 2.43 to 16.18
+     - 2.57 to 16.87
      - 270, 1535
-     - 1.36, 0.92
+     - 1.19, 0.85
      - 0.000, 0.000
    * - hapra_ama3_1
      - 5.18 to 10.27
@@ -254,7 +254,7 @@ Each output has one internal_power group for every input and side state that mov
      - 0.17, 0.10
      - 0.000, 0.000
 
-The internal energy is the range over the cell's rise_power and fall_power tables at that point, and the leakage is cell_leakage_power, the mean of the eight states. The figures come from the energy benches of ``signoff run`` in the CI run of commit 9788569 on 2026-12-20, on the Liberty of that commit, and those of hapra_ama1_1 and hapra_ama3_1 from the energy benches of ``signoff run signoff/hapra.toml`` on the Liberty of commit 3692157. The largest energy deviation of hapra_mafa_1 at tt is S from A under B=1 CI=1, rising, at 0.060 fJ in the table against 0.077 fJ in the bench, and so is taken against the 1 fJ floor. That of hapra_maji_1 at ss is Y from C under A=1 B=0, rising, at 4.811 fJ against 4.621 fJ. Four of the six falling tables of hapra_maji_1 hold negative energies at tt, the least -1.541 fJ (Y from B under A=0 C=1), and the bench agrees with each within 0.02 fJ. A negative value means that less energy left the supply over the window than its leakage alone. The input's own driver is not counted. With 10 fF added to S of hapra_mafa_1, the supply energy grew by 14.428 fJ where S rose and by at most 0.025 fJ where it fell, and the internal energy moved by at most 0.028 fJ, against 14.4 fJ of C V^2.
+The internal energy is the range over the cell's rise_power and fall_power tables at that point, and the leakage is cell_leakage_power, the mean of the eight states. The figures come from the energy benches of ``signoff run`` in the CI run of commit 9788569 on 2026-12-20, on the Liberty of that commit, and those of hapra_ama1_1 and hapra_ama3_1 from the energy benches of ``signoff run signoff/hapra.toml`` on the Liberty of commit 68b06a5 (SIGNOFF OPEN, 14 checks passed, the goal of hapra_ama2_2 open). The largest energy deviation of hapra_mafa_1 at tt is S from A under B=1 CI=1, rising, at 0.060 fJ in the table against 0.077 fJ in the bench, and so is taken against the 1 fJ floor. That of hapra_maji_1 at ss is Y from C under A=1 B=0, rising, at 4.811 fJ against 4.621 fJ. Four of the six falling tables of hapra_maji_1 hold negative energies at tt, the least -1.541 fJ (Y from B under A=0 C=1), and the bench agrees with each within 0.02 fJ. A negative value means that less energy left the supply over the window than its leakage alone. The input's own driver is not counted. With 10 fF added to S of hapra_mafa_1, the supply energy grew by 14.428 fJ where S rose and by at most 0.025 fJ where it fell, and the internal energy moved by at most 0.028 fJ, against 14.4 fJ of C V^2.
 
 Derivation from the mirror adder
 --------------------------------
@@ -325,18 +325,18 @@ Each cell is assembled by gen/cell.tcl from leaf stacks (cells/leaf), placed by 
      - hapra_ama4_1
    * - inverter_1
      - output inverter with single rail contacts, so that Metal1 on the pt row passes its supply column
-     - hapra_ama1_1 and hapra_ama3_1, for CO
+     - hapra_ama3_1, for CO
    * - carry1_1
      - carry stage of approximations 1 and 3, CON = !(B | A & CI)
-     - hapra_ama1_1, hapra_ama3_1
-   * - sum1_1
-     - sum stage of approximation 1 and the S inverter, in one diffusion
+     - hapra_ama3_1
+   * - adder1_1
+     - the whole of approximation 1 in one diffusion: S inverter, sum stage, carry stage and CO inverter
      - hapra_ama1_1
    * - inverters_1
      - the two S inverters of approximation 3, SN = !CON and S = !SN, with the first gate reached from above
      - hapra_ama3_1
 
-Every gate is one poly column across both diffusions, so each nmos lies under the pmos with the same input. The exceptions are the second A gate of sum4_1 (MN11) and the first CI gate of sum1_1 (MN10), because these sum stages have one nmos more than pmos, and the first B gate of carry1_1 (MP1), because the carry stage of approximation 1 has one pmos more than nmos. Such a poly stops at its contact in the channel, and the other diffusion is broken under it by the 0.21 um Activ space.
+Every gate is one poly column across both diffusions, so each nmos lies under the pmos with the same input. The exceptions are the second A gate of sum4_1 (MN11) and the lone CI gate of adder1_1 (MN10), because these sum stages have one nmos more than pmos, and the first B gate of carry1_1 (MP1) and the lone B gate of adder1_1 (MP3), because the carry stage of approximation 1 has one pmos more than nmos. Such a poly stops at its contact in the channel, and the other diffusion is broken under it by the 0.21 um Activ space.
 
 The inputs run in Metal1 along three rows in the channel between the diffusions: B on the lowest row, CI (C in hapra_maji_1) on the middle one and A on the upper one. A gate contacts its input where the row passes it. A and B gates may stand at the uncontacted pitch of 0.31 um, because their rows are far enough apart for both contact pads. The middle gate of a three-high series stack has no room for its pad at that pitch, so its two neighbours jog 0.14 and 0.03 um aside in the channel. In the carry stage the parallel A and B devices come first, A at the outer gate, so that the B row starts 1.41 um from the left edge of hapra_mafa_1 and leaves room for the CI access bar.
 
@@ -363,15 +363,12 @@ Nets that must cross the input rows are taken in Metal2, which the LEF lists as 
    * - hapra_ama4_1
      - SN
      - from the sum stage's nmos drain up the column to the left of the CON gate and over to its pmos drain, which takes SN on to the S inverter in Metal1
-   * - hapra_ama1_1, hapra_ama3_1
+   * - hapra_ama3_1
      - CON
      - up the carry stage's output column, from its nmos drain to its pmos drain, because the two B gates stand on either side of it and the B row crosses it
    * - hapra_ama1_1
-     - CON
-     - down the sum stage's first supply column, from the pt row to the nmos link row, which takes CON under the B row to the sum stage's CON gate, because all three input rows cross the diffusion break between the two stages
-   * - hapra_ama1_1
      - SN
-     - up the n3 column, from the Metal1 that brings the nmos drain under the CON gate to the pmos drain, because the CI row passes between them
+     - up the column of its pmos drain, from the Metal1 that brings the nmos drain along the height of the rail contacts, because the CI row lies between the two drains
    * - hapra_ama3_1
      - SN
      - up the column of the first S inverter's drain, because CON reaches that inverter's gate along the pt row over it
@@ -423,14 +420,14 @@ The router reaches a Metal1 pin with a Via1 whose Metal1 pad is 0.29 by 0.21 um 
      - CO, S
      - the output strips
    * - hapra_ama1_1
-     - B
-     - bar at x 0.515 to 1.320 um, y 1.290 to 1.500 um, at the left end of the channel between the CO strip and the CI gate, on the B row
+     - CI
+     - block at x 0.855 to 2.865 um, y 1.660 to 2.150 um, over the sum stage from its first CI gate, which takes its contact on the B row, to the first A gate. Its row then steps up to the A row for the carry stage's CI gate
    * - hapra_ama1_1
      - A
-     - block at x 0.885 to 1.320 um, y 1.680 to 2.190 um, above the B bar, from which its row runs on to the sum stage
+     - bar at x 3.115 to 3.825 um, y 2.000 to 2.550 um, up from its row into the pmos between the p3 link and the CON row
    * - hapra_ama1_1
-     - CI
-     - block at x 3.800 to 4.745 um, y 1.660 to 2.190 um, over its row and under the p3 link, right of the end of the A row
+     - B
+     - bar at x 4.345 to 5.230 um, y 1.290 to 1.820 um, over its row and the CI row at its right end, where CI has stepped up
    * - hapra_ama1_1
      - CO, S
      - the output strips
@@ -447,7 +444,7 @@ The router reaches a Metal1 pin with a Via1 whose Metal1 pad is 0.29 by 0.21 um 
      - CO, S
      - the output strips
 
-In both cells CON runs along the pt row, over the supply column of the CO inverter (inverter_1, with single rail contacts), which leaves the left end of the channel to the inputs. The Via1 of an access point must also keep its Metal2 0.21 um from the cell's Metal2 straps, so no via stands within 0.31 um of a strap in x, and each block above has room for its vias beside the straps.
+In hapra_ama3_1 CON runs along the pt row, over the supply column of the CO inverter (inverter_1, with single rail contacts), which leaves the left end of the channel to the inputs. In hapra_ama1_1 CON runs in Metal1 alone, along the nmos link row from the sum stage's CON gate to the CO inverter's gate at the right end and back along the pt row to its pmos drain, so the channel between holds only the input rows. The Via1 of an access point must also keep its Metal2 0.21 um from the cell's Metal2 straps, so no via stands within 0.31 um of a strap in x, and each block above has room for its vias beside the straps.
 
 Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make test`` runs on every built cell. It reads the ihp-sg13g2 platform's tech LEF, make_tracks.tcl and routing layers (Metal2 to Metal5, from its config.mk), and places each cell at the 224 offsets that a row can take against the tracks: 7 x origins of a 0.48 um site against the 0.42 um Metal2 tracks, 8 phases of a 3.78 um row against the 0.48 um Metal1 tracks, and the orientations R0, MX, MY and R180. Every signal pin is connected to a net. The run reads back the access points of every placed instance and the pattern that OpenROAD chose, and a pin fails when it is missing from that pattern or has fewer than two access points in any placement. Each placement is a copy of the macro under a name of its own, so that every access point read back belongs to one instance. The cells are placed apart, so neighbours in a row are not part of this run. The routed blocks below are where they meet. A warning from OpenROAD's LEF parser fails the run. tests/cases/access_nowire.lef, a passing case with a NOWIREEXTENSIONATPIN statement in its header, fails on LEFPARS-2008 (test access-5.7).
 
@@ -566,15 +563,15 @@ The platform routes Metal2 vertically, so a horizontal Metal2 strap in a cell cl
      - 1
      - 25.2
    * - hapra_ama1_1
-     - 6.720
-     - 3
-     - 36.6
+     - 6.240
+     - 1
+     - 13.1
    * - hapra_ama3_1
      - 4.800
      - 2
      - 34.2
 
-The first four rows were printed by ``make metal2`` at commit 7032921, which runs check/metal2.tcl on build/lef, and ``tclsh check/metal2.tcl views/lef/*.lef`` prints the same figures from the committed LEF. The rows of hapra_ama1_1 and hapra_ama3_1 were printed by ``tclsh check/metal2.tcl views/lef/*.lef`` on their committed LEF, with the other four unchanged. Their Metal2 is vertical alone, one strap for each net that the table of the floorplan names, so each strap blocks about 0.8 um of width (its own 0.20 um and 0.31 um on each side). The width and spacing are read from the platform's tech LEF, the one that the flow reads. Its Metal2 spacing is a table whose least entry, 0.21 um, holds for every shape narrower than 0.39 um, and every Metal2 rectangle of the four cells is 0.20 um wide or less. The kit's own tech LEF under $PDK_ROOT gives the same figures.
+The first four rows were printed by ``make metal2`` at commit 7032921, which runs check/metal2.tcl on build/lef, and ``tclsh check/metal2.tcl views/lef/*.lef`` prints the same figures from the committed LEF. The rows of hapra_ama1_1 and hapra_ama3_1 were printed by ``tclsh check/metal2.tcl views/lef/*.lef`` on their committed LEF, with the other four unchanged. Their Metal2 is vertical alone, one strap for each net that the table of the floorplan names, so each strap blocks about 0.8 um of width (its own 0.20 um and 0.31 um on each side). A first drawing of hapra_ama1_1, 14 sites wide in two diffusions, held three straps and 36.6%. The width and spacing are read from the platform's tech LEF, the one that the flow reads. Its Metal2 spacing is a table whose least entry, 0.21 um, holds for every shape narrower than 0.39 um, and every Metal2 rectangle of the six cells is 0.20 um wide or less. The kit's own tech LEF under $PDK_ROOT gives the same figures.
 
 For hapra_mafa_1 the ten Metal2 rectangles of the LEF form two straps. CON spans x 0.525 to 6.130 um, with its three uprights and one tab inside that span, and SN spans x 3.525 to 6.915 um, with its upright and three tabs inside. Grown by 0.31 um, the spans become 0.215 to 6.440 um and 3.215 to 7.225 um, which overlap and merge into 0.215 to 7.225 um. That is 7.010 um of 8.160 um, or 85.9%, and test metal2-3.1 holds the script to this count. The design's estimates (hapra architecture, section Template), about 78% in hapra_mafa_1 and 13% in hapra_ama4_1, are the drawn spans alone: 0.525 to 6.915 um is 6.390 um, or 78.3% of 8.160 um, and the single strap of hapra_ama4_1 spans x 3.215 to 3.925 um, or 13.4% of 5.280 um. The wire's reach adds 0.62 um to every merged span that is not clipped, which nearly doubles the figure of hapra_ama4_1.
 
@@ -649,6 +646,6 @@ Widths of the approximate cells
 
 hapra_ama3_1 is 10 sites wide (4.80 um), which meets the aim of 10 sites or fewer. It is the CO inverter, the carry stage of approximation 1 on the inverter's supply node, one diffusion break and the two S inverters on a shared supply node, and its content needs 4.59 um. Its SN could be joined in Metal1 if the first S inverter stood in a diffusion of its own, which costs a second break and 11 sites, so the Metal2 strap stays.
 
-hapra_ama1_1 is 14 sites wide (6.72 um) against the aim of 10, and its content needs 6.63 um. It holds 20 transistors in two diffusions: the CO inverter and the carry stage in one, and the sum stage and the S inverter in the other. The two cannot share a node, because the carry stage's right end is n1 over VDD and the sum stage's ends are supply nodes. Each stage also has one device on a side alone (MP1 in the carry, MN10 in the sum), whose gate column holds no device on the other side. Ten sites would need 1.83 um less, which is more than the break (0.35 um) and the two lone gate columns (1.02 um) together, and no such layout was tried. The gap stays on signoff/pending, and the cell is 3 sites under hapra_mafa_1.
+hapra_ama1_1 is 13 sites wide (6.24 um) against the aim of 10, and its content needs 6.12 um. Its 20 transistors stand in one diffusion of 11 gate columns (adder1_1): the S inverter, the sum stage, the carry stage and the CO inverter. The sum stage's lone CI nmos breaks the pdiff and the carry stage's lone B pmos breaks the ndiff, so these two columns take the place of a diffusion break, and every node between them is contacted. ``python3 doc/probes/ama1_orders.py`` lists every ordering of the 20 devices in one diffusion in which each gate column holds an nmos and a pmos of the same input, apart from one lone CI nmos and one lone B pmos. It prints 8 orderings, mirror images counted once, all 5.91 um long, and with ``--break``, which also allows one diffusion break, the shortest of the others are 6.22 um. Twelve sites would need 5.55 um. Orderings with more lone gates were not searched, and the gap to the aim stays on signoff/pending. A first drawing in two diffusions, the carry stage on the CO inverter's supply node and the sum stage with the S inverter after a break, was 14 sites wide. The cell is 4 sites under hapra_mafa_1.
 
 hapra_ama2_1 and hapra_ama4_1 are 11 sites wide each (5.28 um), and their content needs 5.10 um with the same 0.105 um to each edge. hapra_ama2_1 is the CO inverter, the majority stage on the inverter's supply node, one diffusion break and the two S inverters on a shared supply node. hapra_ama4_1 is the CO inverter, one break and sum4_1, in which the inverter of A shares its supply node with the sum stage and the S inverter shares the other end. Ten sites (4.80 um) would need 0.30 um less in either cell, and no such layout was tried.

@@ -219,13 +219,13 @@ Misses of the project's checks
      - The bench drives a sequence in which every row follows every row, and a row whose readings after different rows disagree reads X. The same netlist (tests/cases/truth_maji_pullup.spice, in test truth-7.14) now gives mismatch_rows 1 at tt and ss.
    * - char/characterise.tcl, first version
      - It ran every point with the planned .tran print step of 20 ps, which also bounds ngspice's internal step. signoff's arcs check then failed hapra_ama2_1 at tt on the rise slew of S from B at 174 ps and 1 fF: 21.45 ps in the table against 18.94 ps in ngspice, where 2 ps is allowed. The same point run alone in ngspice gave a slew of 18.8, 19.1, 21.0 and 24.4 ps with print steps of 1, 5, 10 and 20 ps, and a delay within 0.5% at all four.
-     - The print step of each point is a tenth of the fastest output slew that the screen predicts there, from 1 to 40 ps (measure::step, test char-6.6). The arcs check passes every table of the four cells at tt and ss. ``python3 doc/probes/fine_step.py`` reruns one run with a 2 ps step. On the grid of hapra_mafa_1 B under A=0 CI=1 at tt, and that of hapra_ama2_1 CI under A=0 B=1 at ss, the largest difference was 0.11 of the arcs tolerance (CO fall slew 248.8 against 247.5 ps).
+     - The print step of each point is a tenth of the fastest output slew that the screen predicts there, from 1 to 40 ps (measure::step, test char-6.6). The arcs check passes every table of the six built cells at tt and ss. ``python3 doc/probes/fine_step.py`` reruns one run with a 2 ps step. On the grid of hapra_mafa_1 B under A=0 CI=1 at tt, and that of hapra_ama2_1 CI under A=0 B=1 at ss, the largest difference was 0.11 of the arcs tolerance (CO fall slew 248.8 against 247.5 ps).
    * - the project's energy and leakage (no own check)
      - A probe recorded in the architecture (section Characterisation) scaled every entry of the rise_power table of hapra_ama4_1 CO from A by 1.25, in build/lib and views/lib alike, and ``signoff run`` still ended SIGNOFF OPEN, because signoff's arcs check holds only the sum of rise and fall energy of one group an output within a factor of 1.35 and leaves energy and leakage to the project.
      - bench/energy.tcl holds every internal_power table at 174 ps and 39 fF and every leakage state within 10%. The same scaling, now of the four rise_power tables of CO from A, is the fault ama4_1_energy_scaled and fails ama4_1_energy_deviation.
    * - char/measure.tcl, energy by ``meas tran ... integ``
      - The first run of the energy bench put S of hapra_mafa_1 from A under B=0 CI=0 at tt, rising, at 0.832 fJ against 0.753 fJ in the table (10.5%). The same deck with the characteriser's 15 ps print step gave a supply charge of 47.419 fC by ``meas integ`` and 47.494 fC by the trapezoid over the same time points, against 47.490 fC at a 0.2 ps step. ``meas integ`` read 47.091 fC at a 40 ps step.
-     - The characteriser takes the supply and input charges from ngspice's ``integ`` function, the trapezoid over every time point, which gave 47.495 fC at a 40 ps step. The same point of the rebuilt Liberty reads 0.842 fJ, and the energy bench passes every table of the four cells at tt and ss.
+     - The characteriser takes the supply and input charges from ngspice's ``integ`` function, the trapezoid over every time point, which gave 47.495 fC at a 40 ps step. The same point of the rebuilt Liberty reads 0.842 fJ, and the energy bench passes every table of the six built cells at tt and ss.
    * - gen/lef.tcl and check/access.tcl
      - OpenROAD warned on each of the four LEF files (LEFPARS-2008, NOWIREEXTENSIONATPIN is obsolete), and the pin-access run, which reads them, passed.
      - gen/lef.tcl drops the statement, and the pin-access run fails on any message of OpenROAD's LEF parser. tests/cases/access_nowire.lef holds the statement and fails (test access-5.7).

@@ -8,7 +8,7 @@ hapra is an open library of exact and approximate mirror full-adder cells for IH
 | hapra_maji_1 | inverting majority, Y = !maj(A, B, C) | 7 | 10 |
 | hapra_ama2_1 | approximation 2 of the mirror adder: exact CO, S = !CO (wrong in rows 000 and 111) | 11 | 16 |
 | hapra_ama4_1 | approximation 4 of the mirror adder: CO = A, S = CI & (!A \| B) (three S and two CO rows wrong) | 11 | 15 |
-| hapra_ama1_1 | approximation 1 of the mirror adder: CO = B \| A & CI, S = CI & !(A ^ B) (S wrong in rows 010 and 100, CO in 010) | 14 | 20 |
+| hapra_ama1_1 | approximation 1 of the mirror adder: CO = B \| A & CI, S = CI & !(A ^ B) (S wrong in rows 010 and 100, CO in 010) | 13 | 20 |
 | hapra_ama3_1 | approximation 3 of the mirror adder: CO of approximation 1, S = !CO (S wrong in rows 000, 010 and 111, CO in 010) | 10 | 13 |
 
 The drive-2 cells and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst and the project's design review is doc/design_review.rst.
