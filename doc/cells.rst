@@ -59,12 +59,12 @@ Built cells
      - 13
      - 11 (first paper, Section III; 32-bit study, Section 3.2.2.4)
 
-The figures come from the CI run of commit 4f98ad9 on 2026-12-19, and ``signoff extract signoff/hapra.toml`` in the same clone. The sites are those printed by ``make layout`` and equal the LEF SIZE in views/lef. The transistor counts are the sg13_lv_nmos and sg13_lv_pmos lines of build/extracted/CELL.spice, written by ``signoff extract signoff/hapra.toml`` from the GDS, and the truth bench recounts them at tt and ss against the topology table (transistor_mismatch 0 for every cell). The full adder of kit gates, the baseline, takes 28 sites. Both approximate cells are 11 sites wide, which meets the aim of 11 sites or fewer and is 6 sites under hapra_mafa_1 (the goals ama2_1_sites_under_mafa_1 and ama4_1_sites_under_mafa_1 ask for at least one).
+The figures come from the CI run of commit 4f98ad9 on 2026-12-19, and ``signoff extract signoff/hapra.toml`` in the same clone. The sites are those printed by ``make layout`` and equal the LEF SIZE in views/lef. The transistor counts are the sg13_lv_nmos and sg13_lv_pmos lines of build/extracted/CELL.spice, written by ``signoff extract signoff/hapra.toml`` from the GDS, and the truth bench recounts them at tt and ss against the topology table (transistor_mismatch 0 for every cell). The full adder of kit gates, the baseline, takes 28 sites. hapra_ama2_1 and hapra_ama4_1 are 11 sites wide, which meets their aim of 11 sites or fewer and is 6 sites under hapra_mafa_1 (the goals ama2_1_sites_under_mafa_1 and ama4_1_sites_under_mafa_1 ask for at least one). The rows of hapra_ama1_1 and hapra_ama3_1 come from the CI run of commit 7722e57 on 2026-12-20 and build/extracted in its clone. hapra_ama3_1 is 10 sites wide and meets its aim of 10 sites or fewer, and hapra_ama1_1 is 13 sites wide against the same aim (see the widths below). They are 7 and 4 sites under hapra_mafa_1, as signoff's goals ama3_1_sites_under_mafa_1 and ama1_1_sites_under_mafa_1 printed.
 
 Function and error counts
 -------------------------
 
-The intended function of every cell is model/reference.py, written from Table I of the first paper, which agrees row by row with Table 1 of the 32-bit study (Section 3.2.3). The truth bench (bench/truth.tcl, run by signoff on the extracted netlist of each cell at tt and ss) reads every output in every input row and counts the rows where the cell differs from its own reference (mismatch_rows) and from the exact full adder (s_errors, co_errors). The counts below were printed by the benches of ``signoff run`` in the CI run of commit 4f98ad9 on 2026-12-19.
+The intended function of every cell is model/reference.py, written from Table I of the first paper, which agrees row by row with Table 1 of the 32-bit study (Section 3.2.3). The truth bench (bench/truth.tcl, run by signoff on the extracted netlist of each cell at tt and ss) reads every output in every input row and counts the rows where the cell differs from its own reference (mismatch_rows) and from the exact full adder (s_errors, co_errors). The counts below were printed by the benches of ``signoff run`` in the CI run of commit 4f98ad9 on 2026-12-19, and those of hapra_ama1_1 and hapra_ama3_1 in the CI run of commit 7722e57 on 2026-12-20.
 
 .. list-table::
    :header-rows: 1
@@ -531,8 +531,48 @@ Pin access is judged by OpenROAD's pin_access in check/access.tcl, which ``make 
      - S
      - 3
      - R0, x 0.060, y 0.420
+   * - hapra_ama1_1
+     - A
+     - 3
+     - R0, x 0.000, y 0.000
+   * - hapra_ama1_1
+     - B
+     - 3
+     - R0, x 0.180, y 0.000
+   * - hapra_ama1_1
+     - CI
+     - 3
+     - R0, x 0.180, y 0.000
+   * - hapra_ama1_1
+     - CO
+     - 3
+     - R0, x 0.240, y 0.000
+   * - hapra_ama1_1
+     - S
+     - 3
+     - R0, x 0.000, y 0.000
+   * - hapra_ama3_1
+     - A
+     - 3
+     - R0, x 0.000, y 0.360
+   * - hapra_ama3_1
+     - B
+     - 3
+     - R0, x 0.000, y 0.000
+   * - hapra_ama3_1
+     - CI
+     - 3
+     - R0, x 0.000, y 0.360
+   * - hapra_ama3_1
+     - CO
+     - 3
+     - R0, x 0.120, y 0.000
+   * - hapra_ama3_1
+     - S
+     - 3
+     - R0, x 0.120, y 0.000
 
-Every pin was in the chosen pattern in all 224 placements. The figures come from ``make test`` in the CI run of commit 4f98ad9 on 2026-12-19 (896 instances of four cells in 135 s on 8 threads, about 18 core-minutes). A first drawing of hapra_ama4_1 had A on its 0.16 um row only, with the CON row 0.18 um above it and free space below, and OpenROAD found no access point on A in 168 of the 224 placements. Each input of hapra_ama4_1 was then given Metal1 of its own at least 0.21 um tall. CO of hapra_mafa_1 is at the limit of two. The earlier input rows, in which CI ran 0.18 um from A and B over its whole length, are kept as tests/cases/access_old_ci.lef, and the same run gives CI no access point in any placement. Two hand counts check the run: a pin exactly the size of the via pad, boxed in at 0.18 um, admits one position and OpenROAD reports one access point, and the pin 5 nm taller admits the pad flush with either edge and gives two (tests/cases/access_counts.lef). The kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1, run once through the same check while the bars were drawn, had at least three access points on every pin.
+Every pin was in the chosen pattern in all 224 placements. The figures come from ``make test`` in the CI run of commit 4f98ad9 on 2026-12-19 (896 instances of four cells in 135 s on 8 threads, about 18 core-minutes), and those of hapra_ama1_1 and hapra_ama3_1 from the CI run of commit 7722e57 on 2026-12-20, which judged 1344 instances of the six cells in 176 s on 8 threads (about 23 core-minutes) and printed the same figures for the other four. The first drawings of hapra_ama1_1 and hapra_ama3_1 had their inputs on the three rows alone. OpenROAD stopped with DRT-0073, and in the placements that it judged it found no access point on A of hapra_ama1_1 or on B and CI of hapra_ama3_1. Each input was then given a bar or block of its own. A first drawing of hapra_ama4_1 had A on its 0.16 um row only, with the CON row 0.18 um above it and free space below, and OpenROAD found no access point on A in 168 of the 224 placements. Each input of hapra_ama4_1 was then given Metal1 of its own at least 0.21 um tall. CO of hapra_mafa_1 is at the limit of two. The earlier input rows, in which CI ran 0.18 um from A and B over its whole length, are kept as tests/cases/access_old_ci.lef, and the same run gives CI no access point in any placement. Two hand counts check the run: a pin exactly the size of the via pad, boxed in at 0.18 um, admits one position and OpenROAD reports one access point, and the pin 5 nm taller admits the pad flush with either edge and gives two (tests/cases/access_counts.lef). The kit's sg13g2_inv_1, sg13g2_nand2_1, sg13g2_and2_1, sg13g2_xor2_1, sg13g2_a21o_1 and sg13g2_dfrbpq_1, run once through the same check while the bars were drawn, had at least three access points on every pin.
 
 Metal2 blockage
 ---------------
@@ -571,14 +611,14 @@ The platform routes Metal2 vertically, so a horizontal Metal2 strap in a cell cl
      - 2
      - 34.2
 
-The first four rows were printed by ``make metal2`` at commit 7032921, which runs check/metal2.tcl on build/lef, and ``tclsh check/metal2.tcl views/lef/*.lef`` prints the same figures from the committed LEF. The rows of hapra_ama1_1 and hapra_ama3_1 were printed by ``tclsh check/metal2.tcl views/lef/*.lef`` on their committed LEF, with the other four unchanged. Their Metal2 is vertical alone, one strap for each net that the table of the floorplan names, so each strap blocks about 0.8 um of width (its own 0.20 um and 0.31 um on each side). A first drawing of hapra_ama1_1, 14 sites wide in two diffusions, held three straps and 36.6%. The width and spacing are read from the platform's tech LEF, the one that the flow reads. Its Metal2 spacing is a table whose least entry, 0.21 um, holds for every shape narrower than 0.39 um, and every Metal2 rectangle of the six cells is 0.20 um wide or less. The kit's own tech LEF under $PDK_ROOT gives the same figures.
+The table was printed by ``make metal2``, which runs check/metal2.tcl on build/lef, in the CI run of commit 7722e57 on 2026-12-20, and ``tclsh check/metal2.tcl views/lef/*.lef`` prints the same figures from the committed LEF. The first four rows were first printed at commit 7032921 and have not changed. Their Metal2 is vertical alone, one strap for each net that the table of the floorplan names, so each strap blocks about 0.8 um of width (its own 0.20 um and 0.31 um on each side). A first drawing of hapra_ama1_1, 14 sites wide in two diffusions, held three straps and 36.6%. The width and spacing are read from the platform's tech LEF, the one that the flow reads. Its Metal2 spacing is a table whose least entry, 0.21 um, holds for every shape narrower than 0.39 um, and every Metal2 rectangle of the six cells is 0.20 um wide or less. The kit's own tech LEF under $PDK_ROOT gives the same figures.
 
 For hapra_mafa_1 the ten Metal2 rectangles of the LEF form two straps. CON spans x 0.525 to 6.130 um, with its three uprights and one tab inside that span, and SN spans x 3.525 to 6.915 um, with its upright and three tabs inside. Grown by 0.31 um, the spans become 0.215 to 6.440 um and 3.215 to 7.225 um, which overlap and merge into 0.215 to 7.225 um. That is 7.010 um of 8.160 um, or 85.9%, and test metal2-3.1 holds the script to this count. The design's estimates (hapra architecture, section Template), about 78% in hapra_mafa_1 and 13% in hapra_ama4_1, are the drawn spans alone: 0.525 to 6.915 um is 6.390 um, or 78.3% of 8.160 um, and the single strap of hapra_ama4_1 spans x 3.215 to 3.925 um, or 13.4% of 5.280 um. The wire's reach adds 0.62 um to every merged span that is not clipped, which nearly doubles the figure of hapra_ama4_1.
 
 Routed blocks
 -------------
 
-Every built cell is placed and routed in registered 16-bit ripple-carry adders by OpenROAD-flow-scripts on its ihp-sg13g2 platform, with the platform's tracks, on a 100 by 100 um core (the README, section Blocks). hapra_library uses every cell of the library: 4 hapra_ama4_1, 4 hapra_ama2_1 and 6 hapra_mafa_1 in bits 0 to 13, and 6 hapra_maji_1 in bits 14 and 15, where each bit is an exact full adder of three inverting majorities and two sg13g2_inv_1. It is the block of signoff's routed check, which found every hapra cell in its GDS as now drawn and passed the kit's DRC and LVS on it (6 of 6 items). The Icarus bench found the error histogram of its routed netlist equal to the reference in all 474 bins of 10,000 pairs. With this block the four built cells pass every check of ``signoff run`` and route in a real block.
+Every built cell is placed and routed in registered 16-bit ripple-carry adders by OpenROAD-flow-scripts on its ihp-sg13g2 platform, with the platform's tracks, on a 100 by 100 um core (the README, section Blocks). hapra_library uses every cell of the library: 2 hapra_ama4_1, 2 hapra_ama3_1, 2 hapra_ama2_1, 2 hapra_ama1_1 and 6 hapra_mafa_1 in bits 0 to 13, and 6 hapra_maji_1 in bits 14 and 15, where each bit is an exact full adder of three inverting majorities and two sg13g2_inv_1. It is the block of signoff's routed check, which found every hapra cell in its GDS as now drawn and passed the kit's DRC and LVS on it (8 of 8 items). The Icarus bench found the error histogram of its routed netlist equal to the reference in all 382 bins of 10,000 pairs. With this block the six built cells pass every check of ``signoff run`` and route in a real block.
 
 .. list-table::
    :header-rows: 1
@@ -590,35 +630,47 @@ Every built cell is placed and routed in registered 16-bit ripple-carry adders b
      - utilisation
      - worst setup slack at 5 ns (ns)
    * - hapra_library
-     - 4 hapra_ama4_1, 4 hapra_ama2_1, 6 hapra_mafa_1, 6 hapra_maji_1, 4 sg13g2_inv_1
-     - 6.6
-     - 4015
+     - 2 hapra_ama4_1, 2 hapra_ama3_1, 2 hapra_ama2_1, 2 hapra_ama1_1, 6 hapra_mafa_1, 6 hapra_maji_1, 4 sg13g2_inv_1
+     - 5.7
+     - 4035
      - 43%
-     - 2.80
+     - 2.38
    * - rca16_exact
      - 16 hapra_mafa_1
-     - 7.4
+     - 6.7
      - 4066
      - 43%
      - 2.11
    * - rca16_kit
      - 32 sg13g2_xor2_1, 16 sg13g2_and2_1, 16 sg13g2_a21o_1
-     - 5.8
+     - 5.3
      - 4385
      - 46%
      - 2.55
    * - rca16_ama2_k8
      - 8 hapra_ama2_1, 8 hapra_mafa_1
-     - 6.6
+     - 6.1
      - 3972
      - 42%
      - 2.28
    * - rca16_ama4_k8
      - 8 hapra_ama4_1, 8 hapra_mafa_1
-     - 6.3
+     - 5.7
      - 3979
      - 42%
      - 3.30
+   * - rca16_ama1_k8
+     - 8 hapra_ama1_1, 8 hapra_mafa_1
+     - 6.1
+     - 4008
+     - 42%
+     - 2.10
+   * - rca16_ama3_k8
+     - 8 hapra_ama3_1, 8 hapra_mafa_1
+     - 6.2
+     - 3981
+     - 42%
+     - 2.30
    * - rca16_ama2_k4
      - 4 hapra_ama2_1, 12 hapra_mafa_1
      - 6.8
@@ -631,8 +683,20 @@ Every built cell is placed and routed in registered 16-bit ripple-carry adders b
      - 4023
      - 43%
      - 2.68
+   * - rca16_ama1_k4
+     - 4 hapra_ama1_1, 12 hapra_mafa_1
+     - 6.6
+     - 4030
+     - 43%
+     - 2.12
+   * - rca16_ama3_k4
+     - 4 hapra_ama3_1, 12 hapra_mafa_1
+     - 7.0
+     - 4015
+     - 43%
+     - 2.21
 
-The first five rows come from ``make test`` in the CI run of commit f487344 on 2026-12-20, with signoff's verdict SIGNOFF OPEN (14 checks passed, the goals of the three cells not yet drawn open). The two k = 4 blocks were routed at the same commit by ``tclsh block/route.tcl rca16_ama2_k4 rca16_ama4_k4`` on 4 threads each, outside CI, and only the flow's own reports and check/cells.tcl judged them. Every block had 0 violations after detailed routing and 0 antenna violations in the flow's logs, and check/cells.tcl found each adder instance of the written netlist in the routed one with its master. The design area and utilisation are the flow's final report and include the 50 flip-flops and the buffers and hold cells that the flow adds. The slack is the flow's, at its typical corner, with the platform's sg13g2_stdcell Liberty (0.1.3) and build/lib/hapra_tt.lib. In rca16_exact the worst path runs from b_reg0 through the carry of all 16 hapra_mafa_1 to s_reg15, so the hapra cells are timed. rca16_ama4_k8 has the most slack because CO = A in approximation 4 cuts the carry chain at bit 7. The study, not this table, gives the blocks' delay and energy. Metal density was not checked on any routed block, because signoff's routed check leaves it out and the flow adds no metal fill.
+The first seven rows come from ``make test`` in the CI run of commit 7722e57 on 2026-12-20, with signoff's verdict SIGNOFF OPEN (14 checks passed, the goal of hapra_ama2_2, which is not drawn yet, open). The seven flows ran at once on 2 threads each, 41.8 core-minutes in 343 s. The k = 4 blocks were routed outside CI by block/route.tcl and judged by the flow's own reports and check/cells.tcl alone: rca16_ama2_k4 and rca16_ama4_k4 at commit f487344 on 4 threads each, rca16_ama3_k4 at commit e3ce91f on 4 threads, and rca16_ama1_k4 at commit 68b06a5 on 8 threads. Every block had 0 violations after detailed routing and 0 antenna violations in the flow's logs, and check/cells.tcl found each adder instance of the written netlist in the routed one with its master. The design area and utilisation are the flow's final report and include the 50 flip-flops and the buffers and hold cells that the flow adds. The slack is the flow's, at its typical corner, with the platform's sg13g2_stdcell Liberty (0.1.3) and build/lib/hapra_tt.lib. In rca16_exact the worst path runs from b_reg0 through the carry of all 16 hapra_mafa_1 to s_reg15, so the hapra cells are timed. rca16_ama4_k8 has the most slack because CO = A in approximation 4 cuts the carry chain at bit 7. The carry of approximations 1 and 3 (B | A & CI) still passes CI on when A = 1 and B = 0, so in rca16_ama1_k8 the worst path runs through all 16 bits, as in rca16_exact. The study, not this table, gives the blocks' delay and energy. Metal density was not checked on any routed block, because signoff's routed check leaves it out and the flow adds no metal fill.
 
 Width of hapra_mafa_1
 ---------------------

@@ -19,7 +19,7 @@ Findings of the design review
      - serious
      - The ihp-sg13g2 platform builds LIB_FILES without ADDITIONAL_LIBS, so OpenROAD times nothing through a hapra cell, and a shared footprint lets the resizer swap drives.
      - Liberty through ADDITIONAL_TYP_LIBS, ADDITIONAL_SLOW_LIBS and ADDITIONAL_FAST_LIBS, one footprint for each family, dont_touch on every adder instance of a study block.
-     - block/rca16.tcl names build/lib/hapra_tt.lib in ADDITIONAL_TYP_LIBS and build/lib/hapra_ss.lib in ADDITIONAL_SLOW_LIBS. Test block-2.1 runs the flow's ``make print-LIB_FILES`` and finds hapra_tt.lib beside the kit's typical file. dont_touch.tcl marks every adder instance and the carry and sum nets before the floorplan (test block-1.9), and after each flow check/cells.tcl holds the routed netlist to the written adders (tests block-3.1 to 3.12: a swapped master, a missing adder, a clone of a hapra cell, an added adderN instance and a garbled or missing netlist fail). In the CI run of commit f487344 on 2026-12-20 every routed block held its adders as written, and the flow's worst path of rca16_exact ran through the 16 hapra_mafa_1 on their Liberty. ADDITIONAL_FAST_LIBS waits for hapra_ff.lib. Pending as review:R1 and lib:ff.
+     - block/rca16.tcl names build/lib/hapra_tt.lib in ADDITIONAL_TYP_LIBS and build/lib/hapra_ss.lib in ADDITIONAL_SLOW_LIBS. Test block-2.1 runs the flow's ``make print-LIB_FILES`` and finds hapra_tt.lib beside the kit's typical file. dont_touch.tcl marks every adder instance and the carry and sum nets before the floorplan (test block-1.9), and after each flow check/cells.tcl holds the routed netlist to the written adders (tests block-3.1 to 3.12: a swapped master, a missing adder, a clone of a hapra cell, an added adderN instance and a garbled or missing netlist fail). In the CI runs of commits f487344 and 7722e57 on 2026-12-20 every routed block held its adders as written, and the flow's worst path of rca16_exact ran through the 16 hapra_mafa_1 on their Liberty. ADDITIONAL_FAST_LIBS waits for hapra_ff.lib. Pending as review:R1 and lib:ff.
    * - R2
      - serious
      - The study's delay measured on the wrong edge of ci still lies within the 15% and 30% windows of its OpenSTA comparison.
@@ -34,12 +34,12 @@ Findings of the design review
      - serious
      - Characterising every side state on full grids needs over 200 core-minutes against a budget of 50.
      - The slowest side state is chosen at the table's corners and alone swept, S and CO share a run, the grid loops in one ngspice process, and the print step stays at 20 ps or more.
-     - ``make`` prints the characterisation time. The CI run of commit cac4c7f printed "characterise: 187 runs, 15.5 core-minutes in 119 s on 8 workers" for the four built cells at tt and ss, which is 3.9 core-minutes a cell against the 5 a cell of the plan's CI budget (50 core-minutes for ten cells at tt and ss). The screen runs every side state at the four corners of the table. The grid is swept for the slowest state at each corner, and for any state within 2% or 0.5 ps of it in delay whose slew differs from the slowest's by more than 2% and 0.5 ps, because a near tie leaves signoff's choice of state open. The points added where a table bends sharply are run after the grid, for the same states. The print step follows the output slew (see the misses below) and is up to 40 ps on slow edges.
+     - ``make`` prints the characterisation time. The CI run of commit cac4c7f printed "characterise: 187 runs, 15.5 core-minutes in 119 s on 8 workers" for the four built cells at tt and ss, which is 3.9 core-minutes a cell against the 5 a cell of the plan's CI budget (50 core-minutes for ten cells at tt and ss). With six cells the CI run of commit 7722e57 printed "characterise: 276 runs, 27.5 core-minutes in 210 s on 8 workers", 4.6 core-minutes a cell. The screen runs every side state at the four corners of the table. The grid is swept for the slowest state at each corner, and for any state within 2% or 0.5 ps of it in delay whose slew differs from the slowest's by more than 2% and 0.5 ps, because a near tie leaves signoff's choice of state open. The points added where a table bends sharply are run after the grid, for the same states. The print step follows the output slew (see the misses below) and is up to 40 ps on slow edges.
    * - R5
      - serious
      - The first CI plan took 64 to 72 minutes on 8 cores and up to 199 on 2.
      - Only hapra_library and the CI study blocks are routed, Icarus runs on structural netlists, the CI study has 20 vectors at tt, and signoff runs beside the study.
-     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. The study is measured when it exists, and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
+     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. With six cells and seven routed blocks the CI run of commit 7722e57 printed 951 s on 8 cores: characterisation 210 s (27.5 core-minutes), routing 343 s (41.8 core-minutes, seven flows on 2 threads each), pin access 176 s on 8 threads (about 23 core-minutes), and the Icarus bench 43.7 s for the eleven structural netlists and 4.7 s for the routed hapra_library. The study is measured when it exists, and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
    * - R6
      - serious
      - With an empty HOME no .spiceinit is read and the kit's models fail to load. The kit's own .spiceinit finds the OSDI files through $PDK, which names another kit on these machines.
@@ -199,7 +199,7 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
      - minor
      - With four approximate variants built, CI routes hapra_library and six study blocks, not five, so the routing budget was short by about a minute on 8 cores.
      - The budget counts seven routed blocks at 6 to 9 core-minutes each.
-     - CI routes hapra_library and the k = 8 blocks of every built approximate variant with rca16_exact and rca16_kit, five blocks now and seven once approximations 1 and 3 are built (build step 2). The five took 5.8 to 7.4 core-minutes each in the CI run of commit f487344 (see P6), inside the 6 to 9 of the budget or just under it, 32.7 core-minutes in all.
+     - CI routes hapra_library and the k = 8 blocks of every built approximate variant with rca16_exact and rca16_kit, seven blocks with approximations 1 to 4 built. In the CI run of commit 7722e57 they took 5.3 to 6.7 core-minutes each, inside the 6 to 9 of the budget or under it, and 41.8 core-minutes in all against the 60 of the budget's routing row.
 
 Misses of the project's checks
 ------------------------------
