@@ -134,21 +134,18 @@ set recipe(ama3,1) {
     leaf inverters_1 [expr {[right carry] + $rule(activ_space)}] -as pair
 }
 
-# CON along the pt row from the CO inverter's gate to X, which the caller closes
-proc carry_con {x} {
-    global geometry
-    set c [expr {$::rule(cont)/2.0}]
-    set top [expr {$geometry(pt) + 2*$c}]
-    shape metal1 [expr {[pad coinv.g] - $c}] $geometry(pt) $x $top
-    shape metal1 [expr {[pad coinv.g] - $c}] $geometry(r3) [expr {[pad coinv.g] + $c}] $top
-}
-
 # CI, A and B each hold a block that takes a Via1 pad, left of and right of the CON strap
 set wiring(ama3,1) {
     set c [expr {$rule(cont)/2.0}]
     set space $rule(metal1_space)
-    carry_con [expr {[pad pair.g1] + $c}]
-    shape metal1 [expr {[pad pair.g1] - $c}] $geometry(r3) [expr {[pad pair.g1] + $c}] [expr {$geometry(pt) + 2*$c}]
+
+    # CON along the pt row from the CO inverter's gate to the first S inverter's gate
+    set pt_top [expr {$geometry(pt) + 2*$c}]
+    shape metal1 [expr {[pad coinv.g] - $c}] $geometry(pt) [expr {[pad pair.g1] + $c}] $pt_top
+    foreach gate {coinv.g pair.g1} {
+        shape metal1 [expr {[pad $gate] - $c}] $geometry(r3) [expr {[pad $gate] + $c}] $pt_top
+    }
+
     set top [expr {$geometry(pt_via) - 0.145 - $space}]
     lassign $geometry(r1_line) low -
     lassign $geometry(r2_line) ci_bottom -
