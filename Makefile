@@ -15,7 +15,12 @@ VARIANTS := $(patsubst %/1,%,$(filter ama%/1,$(BUILT)))
 BLOCKS := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
 ROUTED := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k8)
 
-.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access metal2 icarus icarus-routed signoff test corners study
+# the study's blocks; CI runs the routed ones at tt, make study routes the rest and runs every corner
+STUDIED := rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
+STUDIED_CI := $(filter $(ROUTED),$(STUDIED))
+KIT_CELLS := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
+
+.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access metal2 icarus icarus-routed signoff test corners study study-ci
 
 all: layout lef cdl lib verilog route
 
@@ -28,9 +33,11 @@ lef: layout
 cdl:
 	tclsh gen/cdl.tcl $(CELLS)
 
-# the netlists that signoff simulates, which the characteriser must use too
+# the netlists that signoff simulates, which the characteriser must use too; the study takes the
+# kit cells of rca16_kit from the same extraction
 extract: layout
 	signoff extract signoff/hapra.toml
+	signoff extract signoff/hapra.toml $(KIT_CELLS)
 
 # Liberty at tt and ss; prints its time in core-minutes
 lib: lef extract
@@ -84,12 +91,22 @@ icarus-routed:
 signoff:
 	signoff run signoff/hapra.toml
 
-# signoff runs beside the Icarus bench, and its report follows the bench's
+# 20 vectors at tt on the routed study blocks, with the second sources
+study-ci:
+	tclsh study/run.tcl --corners tt --vectors tt=20 --second $(STUDIED_CI)
+
+# every block at every corner, the baselines at 200 vectors, and doc/study.rst
+study: all
+	tclsh block/route.tcl $(filter-out $(ROUTED),$(STUDIED))
+	tclsh study/run.tcl --corners tt,ss,ff --vectors tt=200,ss=100,ff=100 --baseline 200 --fine 5 --second \
+		--report doc/study.rst --command "make study" $(STUDIED)
+
+# signoff runs beside the Icarus bench and the CI study, and its report follows theirs
 test: unit all access metal2
 	iverilog -o build/verilog/hapra.vvp build/verilog/hapra.v
 	@$(MAKE) --no-print-directory signoff > build/signoff.txt 2>&1 & signoff=$$!; status=0; \
-	$(MAKE) --no-print-directory icarus icarus-routed || status=1; \
+	$(MAKE) --no-print-directory icarus icarus-routed study-ci || status=1; \
 	wait $$signoff || status=1; cat build/signoff.txt; exit $$status
 
-corners study:
-	@echo "make $@: not built yet (the ff Liberty and the study come with later build steps)"; exit 1
+corners:
+	@echo "make $@: not built yet (the ff Liberty comes with a later build step)"; exit 1
