@@ -212,8 +212,18 @@ proc second::liberty_energy {liberty wires load vdd slew} {
         set transition [lindex [libertyread::children $arc rise_transition] 0]
         set slew [expr {1e-9 * [libertyread::lookup $transition [expr {$slew * 1e9}] [expr {$carry_load * 1e12}]]}]
     }
-    set charged [expr {$charged + [dict get $wires carry\[0\]] + $input}]
-    list $internal [expr {$charged * $vdd * $vdd}]
+    set first [expr {[dict get $wires carry\[0\]] + $input}]
+    set charged [expr {$charged + $first}]
+    list $internal [expr {$charged * $vdd * $vdd}] [expr {$first * $vdd * $vdd}]
+}
+
+# a figure against its estimate, within a share of the estimate
+proc second::within {what figure estimate share} {
+    if {abs($figure - $estimate) > $share * $estimate} {
+        return [list [format "%s %.1f fJ is more than %.0f%% from the estimate of %.1f fJ" \
+            $what [expr {$figure * 1e15}] [expr {$share * 100}] [expr {$estimate * 1e15}]]]
+    }
+    return {}
 }
 
 proc second::delay {figures vector} {
@@ -248,13 +258,16 @@ proc second::run {data results summary} {
     # Liberty energy and C V^2 of the rising nets
     set energy [dict get $figures chain_rise energy]
     lassign [liberty_energy [cells::contents [file join $root views lib hapra_tt.lib]] \
-        [dict get $data wires] [dict get $data load] $vdd $study::slew] internal charged
-    set estimate [expr {$internal + $charged}]
+        [dict get $data wires] [dict get $data load] $vdd $study::slew] internal charged first
     puts [format "second: energy of 0x0000 + 0xFFFF with ci rising %.1f fJ against the Liberty's %.1f fJ internal and %.1f fJ C V^2" \
         [expr {$energy * 1e15}] [expr {$internal * 1e15}] [expr {$charged * 1e15}]]
-    if {abs($energy - $estimate) > [dict get $tolerances liberty] * $estimate} {
-        lappend problems [format "energy %.1f fJ is more than 30%% from the Liberty's %.1f fJ" [expr {$energy * 1e15}] [expr {$estimate * 1e15}]]
-    }
+    lappend problems {*}[within energy $energy [expr {$internal + $charged}] [dict get $tolerances liberty]]
+
+    # the input energy is the charge of carry[0], its wire and the CI pin of adder0
+    set drawn [dict get $figures chain_rise input]
+    puts [format "second: input energy of the same vector %.2f fJ against C V^2 of carry\[0\] %.2f fJ" \
+        [expr {$drawn * 1e15}] [expr {$first * 1e15}]]
+    lappend problems {*}[within "input energy" $drawn $first [dict get $tolerances liberty]]
 
     # 10 fF on a rising and on a falling net
     set expected [expr {$probe * $vdd * $vdd}]

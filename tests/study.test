@@ -217,6 +217,15 @@ test study-7.9 {a cell missing from the LEF fails} -body {
     second::lef_sites [text study_cells.lef] hapra_other
 } -returnCodes error -result {no SIZE of hapra_other in the LEF}
 
+test study-7.10 {a figure just past 30% of its estimate fails on either side, and one just inside passes} -body {
+    list [second::within energy 131e-15 100e-15 0.3] [second::within energy 69e-15 100e-15 0.3] \
+        [second::within energy 129e-15 100e-15 0.3]
+} -result {{{energy 131.0 fJ is more than 30% from the estimate of 100.0 fJ}} {{energy 69.0 fJ is more than 30% from the estimate of 100.0 fJ}} {}}
+
+test study-7.11 {an energy at half or twice the estimate fails} -body {
+    list [llength [second::within energy 50e-15 100e-15 0.3]] [llength [second::within energy 200e-15 100e-15 0.3]]
+} -result {1 1}
+
 # statistics of the report
 test study-8.1 {energy times delay squared of one mean pair by hand: 150 fJ and 2.5 ns give 937.5 fJ ns^2} -body {
     statistics::edp 150 [expr {2500 / 1000.0}]

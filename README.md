@@ -20,8 +20,9 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 ## Use
 
     make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss), Verilog and the routed blocks under build/
-    make test    # unit tests, make, the pin-access run and the Metal2 blockage, then signoff run signoff/hapra.toml beside the Icarus bench
+    make test    # unit tests, make, the pin-access run and the Metal2 blockage, then signoff run signoff/hapra.toml beside the Icarus bench and the CI study
     make metal2  # Metal2 blockage of every built cell, from its LEF (check/metal2.tcl)
+    make study   # every study block at tt, ss and ff, and doc/study.rst (about 80 minutes on 8 cores)
 
 model/reference.py holds the intended function of every cell and of the 16-bit ripple-carry blocks, written from the papers' truth tables alone. The project's tests and benches compare against it, and its command line serves them.
 
@@ -123,6 +124,52 @@ The bench prints one line for each block with its pairs, its bins, and "equal" o
 
 A failed iverilog or vvp run, a missing output file, a garbled output line, an x or z in s or co, a pair count other than the reference's, a pair out of order or unlike the reference's, and a reference command that fails or cannot be parsed fail the block. The bench exits non-zero when any block fails or differs.
 
+## Study
+
+The study, study/run.tcl, repeats the comparison of Section 2.4 of "A study of approximate full adders in a 32-bit ripple-carry adder" on the 16-bit blocks of the block writer, beside rca16_kit, the same block in kit gates. Each block is simulated in ngspice from its routed netlist: the extracted netlist of every full adder (build/extracted, from `signoff extract`, the kit cells of rca16_kit included), the wire capacitance of every adder net from the routed SPEF to ground, and the D-pin capacitance of sg13g2_dfrbpq_1 from the kit's Liberty of the corner on each output. The flow writes the SPEF with PIN_CAP NONE, so a net's total is wire alone, and the same wires serve every corner. Every input of the adders (a_q, b_q and carry[0]) is an ideal source with a straight ramp of 50 ps from 20% to 80% of vdd.
+
+A vector goes from one operand pair to the next. Its run starts from the operating point of the first pair, ramps every changing input at time zero and stops at the end of the corner's window. The pairs are those of `model/reference.py pairs N 1`, so every block sees the same vectors, and a run of 20 vectors shares its first 20 with a run of 200.
+
+| figure | definition |
+|---|---|
+| delay | latest 50% crossing of any output (s and co), pulses that return included, less the 50% crossing of the inputs |
+| energy | vdd times the supply current from the start of the ramp to that crossing, plus vdd times the charge that the rising input sources deliver over the same time (the input energy, also its own column) |
+| settled energy | the same two integrals over the whole window |
+| no crossing | vectors in which no output crosses 50%; they have no delay or energy and keep their settled energy |
+| ripple | delay of a = 0xFFFF, b = 0 with ci rising and with ci falling |
+| mean absolute error | mean of the absolute error of `model/reference.py histogram BLOCK 10000 1` |
+| energy x delay^2 | mean energy times the square of the mean delay |
+| sites | width of the adder cells of the routed block, from their Liberty areas |
+
+| corner | models | vdd | temperature | window | step |
+|---|---|---|---|---|---|
+| tt | mos_tt | 1.20 V | 25 C | 3.1 ns | 10 ps |
+| ss | mos_ss | 1.08 V | 125 C | 4.7 ns | 10 ps |
+| ff | mos_ff | 1.32 V | -40 C | 2.2 ns | 10 ps |
+
+The window of a corner is the longest ripple of any block with a full carry chain plus a margin of 0.4 ns, rounded up to 0.1 ns. The blocks of approximation 4 are left out, because their carry chain is cut (CO = A), and a = 0xFFFF, b = 0 moves no output there. The study fails when a ripple and the margin exceed the window, and when any cell output or net between cells of any run lies more than 1% of vdd from both rails at the end of the window. The step is the print step of `.tran`, which also bounds ngspice's internal step. `make study` reruns the first five vectors of rca16_exact at a fifth of the step, and doc/study.rst names every vector whose delay moves by more than 1 ps.
+
+Statistics are the mean and median of delay and energy over the vectors that have them. Each block is set against rca16_exact and rca16_kit, and each variant against the others at the same k, as paired differences over the vectors that both have, with the standard error of the mean difference and a bootstrap standard error of the difference of medians (1000 resamples of the vectors, seed 1, study/statistics.tcl). A difference under two standard errors is written as not resolved.
+
+| run | blocks | vectors | corners |
+|---|---|---|---|
+| CI (`make study-ci`, in `make test`) | rca16_exact, rca16_kit and the k = 8 blocks | 20 | tt |
+| `make study` | every rca16 block (it routes the k = 4 blocks itself) | 200 at tt, 100 at ss and ff, 200 for rca16_exact and rca16_kit at every corner | tt, ss, ff |
+
+Both runs also take the longest ripples of every block and, at tt, these second sources on rca16_exact. Each must pass, or the study fails.
+
+| second source | figure | limit |
+|---|---|---|
+| OpenSTA on the routed rca16_exact with the tt Liberty (study/opensta.tcl), A = 0 and B = 1 by case analysis, 50 ps on CI of adder0, rise and fall apart | delay of 0x0000 + 0xFFFF with ci rising and with ci falling | each edge within 15%, and fall less rise of the same sign and within 30% |
+| internal energy of every bit from hapra_tt.lib at its own slew and loads, plus C V^2 of every carry net | energy of 0x0000 + 0xFFFF with ci rising | within 30% |
+| 10 fF added to carry[8] (rising) and to sum[8] (falling) in the same vector | settled energy | moves by C V^2 (14.4 fJ) within 10% on the rising net, by less than a tenth of it on the falling net |
+| LEF SIZE of every adder cell | sites | equal |
+| `model/reference.py mae BLOCK`, every case of the approximate low-order bits | mean absolute error over the 10,000 pairs | within four standard errors |
+
+The vector 0x8000 + 0 to 0x7FFF + 1 of rca16_exact, whose s[15] falls and rises again, is run beside them, and the study fails when it has no delay. Energy times delay squared from one mean pair is held to a hand figure in test study-8.1.
+
+Each run keeps its folder under build/study/CORNER/BLOCK/VECTOR with its deck, log and waves. A later run whose deck is unchanged (the deck names the digest of every netlist it includes) reads the kept waves instead of simulating again, so a change to the statistics or the report costs no simulation. The study prints its runs and their time in core-minutes. A failed ngspice run, a missing, empty or garbled wave file or end value, a run that ends short of the window, an unsettled net, a ripple past the window, a garbled SPEF, pair or histogram, a block that is not routed and a second source past its limit make the study exit non-zero.
+
 ## Views
 
 `make views` copies the small views (CDL, LEF, Verilog, Liberty) from build/ into views/ for commit, and CI compares the committed copies with the ones it has just built. `make leaves` repaints cells/leaf/*.mag from cells/leaf/stacks.tcl after a leaf is changed.
@@ -136,6 +183,7 @@ A failed iverilog or vvp run, a missing output file, a garbled output line, an x
 | KLayout and the kit's DRC deck | run by signoff |
 | OpenROAD with OpenROAD-flow-scripts' ihp-sg13g2 platform | pin access of every built cell (check/access.tcl, in `make test`), and placement and routing of the blocks (block/route.tcl, in `make`). A warning from OpenROAD's LEF parser fails the pin-access run. |
 | ngspice 45 | the characteriser (char/), and run by signoff |
+| OpenSTA (sta) | second source of the study's delay on the routed rca16_exact (study/opensta.tcl) |
 | Icarus Verilog 13 | compile check of the Verilog models in `make test`, and the Icarus bench of the 16-bit blocks (bench/icarus.tcl, `make icarus`) |
 | tclsh 8.6 with tcltest | generators, project checks and their tests |
 | Python 3.11 with pytest | the reference model and its tests (model/, in `make unit`) |
@@ -156,6 +204,7 @@ The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=i
 | block/ | block writer (rca16.tcl) and the flow driver (route.tcl) |
 | check/ | switch-level check of the topology table, pin-access run of the LEF in OpenROAD, adder cells of a routed block |
 | bench/ | truth and energy benches, run by signoff on the extracted netlists, and the Icarus bench of the blocks |
+| study/ | transient study of the blocks, its statistics, second sources and report (doc/study.rst) |
 | model/ | reference.py, the intended function of every cell and block, and its pytest tests |
 | views/ | committed CDL, LEF, Verilog and Liberty |
 | signoff/ | signoff configuration, locked limits and the pending list |
