@@ -28,6 +28,7 @@ namespace eval study {
         ff sg13g2_stdcell_fast_1p32V_m40C.lib
     }
     variable flop sg13g2_dfrbpq_1
+    variable reused 0
 }
 
 # spice node of a verilog net: a[3] becomes a_3
@@ -423,6 +424,7 @@ proc study::submit {key block corner from to window step folder {extra {}}} {
         set study::results($key) [study::collect $folder $text $block $vdd $window]
     }} $key $folder $block [dict get $corner vdd] $window]
     if {[cached $folder $deck]} {
+        incr study::reused
         if {[catch {{*}$callback [cells::contents [file join $folder deck.log]]} message]} {
             lappend char::failures "$folder: $message"
         }

@@ -96,7 +96,7 @@ proc report::pairs {blocks} {
     foreach baseline {rca16_exact rca16_kit} {
         if {$baseline ni $blocks} continue
         foreach block $blocks {
-            if {$block ne $baseline} {
+            if {$block ne $baseline && !($block in {rca16_exact rca16_kit} && [lsearch -exact $pairs $block] >= 0)} {
                 lappend pairs $block $baseline
             }
         }
@@ -133,13 +133,13 @@ proc report::fine {summary corner} {
     list $largest $lines
 }
 
-proc report::write {file summary corners blocks command} {
+proc report::write {file summary corners blocks command cost} {
     global root
     set commit [exec git -C $root rev-parse --short HEAD]
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set lines [list ".. written by study/run.tcl (study/report.tcl); rerun make study to change it" "" \
         "Study of the 16-bit adders" "==========================" ""]
-    lappend lines "The figures below come from \`\`$command\`\` at commit $commit on $date." \
+    lappend lines "The figures below come from \`\`$command\`\` at commit $commit on $date, which took $cost." \
         "Each block was simulated on the same seeded vectors, and each difference is paired over the vectors that both blocks have." \
         "A difference under two standard errors is marked not resolved." ""
     foreach corner $corners {
@@ -167,6 +167,13 @@ proc report::write {file summary corners blocks command} {
                     [llength [dict get $summary $corner rca16_exact fine]] $largest] ""
             }
         }
+    }
+    if {[llength $second::lines]} {
+        lappend lines "Second sources" "--------------" "" "These compare figures of rca16_exact at tt with a second source, as the README gives them." ""
+        foreach line $second::lines {
+            lappend lines "- [string toupper [string index $line 0]][string range $line 1 end]."
+        }
+        lappend lines ""
     }
     set channel [open $file w]
     puts -nonewline $channel [join $lines \n]

@@ -105,7 +105,6 @@ proc study::main {arguments} {
     set pairs [pairs [expr {$largest + 1}] $seed]
     set char::workers [exec nproc]
     set started [clock milliseconds]
-    set cached 0
     set plan {}
     foreach name $corners {
         set corner [dict get $char::corners $name]
@@ -153,20 +152,27 @@ proc study::main {arguments} {
         }
         error "[llength $char::failures] runs failed"
     }
-    puts [format "study: %d runs, %.1f core-minutes in %.0f s on %d workers" $char::runs [expr {$char::seconds / 60.0}] $wall $char::workers]
+    set cost [format "%d runs, %.1f core-minutes in %.0f s on %d workers, %d runs taken from earlier waves" \
+        $char::runs [expr {$char::seconds / 60.0}] $wall $char::workers $study::reused]
+    puts "study: $cost"
 
     # figures, the window rule and the second sources
     set summary [summarise $plan $corners $blocks]
     set problems [check_windows $summary $corners $blocks]
     foreach block $blocks {
-        lappend problems {*}[second::error_problems $block [dict get $summary [lindex $corners 0] $block error]]
+        set error [dict get $summary [lindex $corners 0] $block error]
+        lappend problems {*}[second::error_problems $block $error]
+        if {[dict get $error exact] > 0} {
+            second::say [format "%s has a mean absolute error of %.4f over the 10,000 pairs, %.4f from the exact %.4f of its low-order cases, within four standard errors (%.4f) or the study fails" \
+                $block [dict get $error mean] [expr {abs([dict get $error mean] - [dict get $error exact])}] [dict get $error exact] [expr {4 * [dict get $error error]}]]
+        }
     }
     if {$second && "tt" in $corners} {
         lappend problems {*}[second::run [dict get $plan tt rca16_exact] [array get results tt,rca16_exact,*] $summary]
     }
     puts [report::text $summary $corners $blocks]
     if {$report ne ""} {
-        report::write $report $summary $corners $blocks $command
+        report::write $report $summary $corners $blocks $command $cost
     }
     if {[llength $problems]} {
         foreach problem $problems {

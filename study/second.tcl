@@ -11,6 +11,13 @@ namespace eval second {
     variable probe_rising carry\[8\]
     variable probe_falling sum\[8\]
     variable tolerances {opensta 0.15 liberty 0.30 probe 0.10}
+    variable lines {}
+}
+
+proc second::say {line} {
+    variable lines
+    lappend lines $line
+    puts "second: $line"
 }
 
 # extra runs of rca16_exact: name, operands before and after, and added capacitance
@@ -251,7 +258,7 @@ proc second::run {data results summary} {
     set fall [expr {[delay $figures chain_fall] * 1e12}]
     set folder [file join $root build study tt opensta]
     set sta [timing::run $folder [study::routed rca16_exact v] [study::routed rca16_exact spef]]
-    puts [format "second: 0x0000 + 0xFFFF, ci rising %.1f ps against OpenSTA %.1f ps, ci falling %.1f ps against %.1f ps" \
+    say [format "0x0000 + 0xFFFF, ci rising %.1f ps against OpenSTA %.1f ps, ci falling %.1f ps against %.1f ps" \
         $rise [dict get $sta rise] $fall [dict get $sta fall]]
     lappend problems {*}[timing::compare $rise $fall [dict get $sta rise] [dict get $sta fall]]
 
@@ -259,13 +266,13 @@ proc second::run {data results summary} {
     set energy [dict get $figures chain_rise energy]
     lassign [liberty_energy [cells::contents [file join $root views lib hapra_tt.lib]] \
         [dict get $data wires] [dict get $data load] $vdd $study::slew] internal charged first
-    puts [format "second: energy of 0x0000 + 0xFFFF with ci rising %.1f fJ against the Liberty's %.1f fJ internal and %.1f fJ C V^2" \
+    say [format "energy of 0x0000 + 0xFFFF with ci rising %.1f fJ against the Liberty's %.1f fJ internal and %.1f fJ C V^2" \
         [expr {$energy * 1e15}] [expr {$internal * 1e15}] [expr {$charged * 1e15}]]
     lappend problems {*}[within energy $energy [expr {$internal + $charged}] [dict get $tolerances liberty]]
 
     # the input energy is the charge of carry[0], its wire and the CI pin of adder0
     set drawn [dict get $figures chain_rise input]
-    puts [format "second: input energy of the same vector %.2f fJ against C V^2 of carry\[0\] %.2f fJ" \
+    say [format "input energy of the same vector %.2f fJ against C V^2 of carry\[0\] %.2f fJ" \
         [expr {$drawn * 1e15}] [expr {$first * 1e15}]]
     lappend problems {*}[within "input energy" $drawn $first [dict get $tolerances liberty]]
 
@@ -275,7 +282,7 @@ proc second::run {data results summary} {
     set rising [expr {[dict get $figures probe_rising settled] - $base}]
     set falling [expr {[dict get $figures probe_falling settled] - $base}]
     lappend problems {*}[probe_problems $rising $falling $expected]
-    puts [format "second: 10 fF moves the settled energy by %.2f fJ on a rising net and %.2f fJ on a falling one, C V^2 is %.2f fJ" \
+    say [format "10 fF moves the settled energy by %.2f fJ on a rising net and %.2f fJ on a falling one, C V^2 is %.2f fJ" \
         [expr {$rising * 1e15}] [expr {$falling * 1e15}] [expr {$expected * 1e15}]]
 
     # the pulse that returns keeps its delay
@@ -283,7 +290,7 @@ proc second::run {data results summary} {
     if {[dict get $pulse delay] eq ""} {
         lappend problems "0x8000 + 0 to 0x7FFF + 1 has no delay"
     } else {
-        puts [format "second: 0x8000 + 0 to 0x7FFF + 1 takes %.1f ps to the last crossing of %s" \
+        say [format "0x8000 + 0 to 0x7FFF + 1 takes %.1f ps to the last crossing of %s" \
             [expr {[dict get $pulse delay] * 1e12}] [dict get $pulse last]]
     }
     return $problems
