@@ -140,14 +140,14 @@ proc report::write {file summary corners blocks command cost} {
     set lines [list ".. written by study/run.tcl (study/report.tcl); rerun make study to change it" "" \
         "Study of the 16-bit adders" "==========================" ""]
     lappend lines "The figures below come from \`\`$command\`\` at commit $commit on $date, which took $cost." \
-        "Each block was simulated on the same seeded vectors, and each difference is paired over the vectors that both blocks have." \
+        "Each block was simulated on the same vectors, from each pair of \`\`model/reference.py pairs N 1\`\` to the next, and each difference is paired over the vectors that both blocks have." \
         "A difference under two standard errors is marked not resolved." ""
     foreach corner $corners {
         set data [dict get $char::corners $corner]
         set title [format "Corner %s (%s, %.2f V, %s C)" $corner [dict get $data model] [dict get $data vdd] [dict get $data temp]]
         lappend lines $title [string repeat - [string length $title]] ""
-        lappend lines [format "The window is %.1f ns and the step %.0f ps." \
-            [expr {[dict get $study::windows $corner] * 1e9}] [expr {$study::step * 1e12}]] ""
+        lappend lines [format "The window is %.1f ns, the longest ripple of any block with a full carry chain plus %.1f ns, and the step %.0f ps." \
+            [expr {[dict get $study::windows $corner] * 1e9}] [expr {$study::margin * 1e9}] [expr {$study::step * 1e12}]] ""
         set rows [list [report::header]]
         foreach block $blocks {
             lappend rows [row $block [dict get $summary $corner $block]]
@@ -168,12 +168,19 @@ proc report::write {file summary corners blocks command cost} {
             }
         }
     }
-    if {[llength $second::lines]} {
-        lappend lines "Second sources" "--------------" "" "These compare figures of rca16_exact at tt with a second source, as the README gives them." ""
-        foreach line $second::lines {
-            lappend lines "- [string toupper [string index $line 0]][string range $line 1 end]."
-        }
-        lappend lines ""
+    lappend lines "Mean absolute error" "-------------------" "" \
+        "The error of each approximate block over the 10,000 seeded pairs is held within four standard errors of its exact figure, counted over every case of its approximate low-order bits by \`\`model/reference.py mae\`\`." ""
+    set rows [list [list block "10,000 pairs" "standard error" "exact" "distance"]]
+    foreach block $blocks {
+        set error [dict get $summary [lindex $corners 0] $block error]
+        if {[dict get $error exact] == 0 && [dict get $error mean] == 0} continue
+        lappend rows [list $block [format %.4f [dict get $error mean]] [format %.4f [dict get $error error]] \
+            [format %.4f [dict get $error exact]] [format %.4f [expr {abs([dict get $error mean] - [dict get $error exact])}]]]
+    }
+    lappend lines [table $rows] ""
+    if {[llength $second::rows]} {
+        lappend lines "Second sources" "--------------" "" "These runs of rca16_exact at tt are compared with a second source." ""
+        lappend lines [table [concat [list {comparison study "second source" limit}] $second::rows]] ""
     }
     set channel [open $file w]
     puts -nonewline $channel [join $lines \n]

@@ -162,10 +162,6 @@ proc study::main {arguments} {
     foreach block $blocks {
         set error [dict get $summary [lindex $corners 0] $block error]
         lappend problems {*}[second::error_problems $block $error]
-        if {[dict get $error exact] > 0} {
-            second::say [format "%s has a mean absolute error of %.4f over the 10,000 pairs, %.4f from the exact %.4f of its low-order cases, within four standard errors (%.4f) or the study fails" \
-                $block [dict get $error mean] [expr {abs([dict get $error mean] - [dict get $error exact])}] [dict get $error exact] [expr {4 * [dict get $error error]}]]
-        }
     }
     if {$second && "tt" in $corners} {
         lappend problems {*}[second::run [dict get $plan tt rca16_exact] [array get results tt,rca16_exact,*] $summary]

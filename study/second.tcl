@@ -11,13 +11,14 @@ namespace eval second {
     variable probe_rising carry\[8\]
     variable probe_falling sum\[8\]
     variable tolerances {opensta 0.15 liberty 0.30 probe 0.10}
-    variable lines {}
+    variable rows {}
 }
 
-proc second::say {line} {
-    variable lines
-    lappend lines $line
-    puts "second: $line"
+# one comparison for the report: what is compared, the study's figure, the second source's, the limit
+proc second::record {what figure source limit} {
+    variable rows
+    lappend rows [list $what $figure $source $limit]
+    puts "second: $what: study $figure, second source $source ($limit)"
 }
 
 # extra runs of rca16_exact: name, operands before and after, and added capacitance
@@ -258,22 +259,25 @@ proc second::run {data results summary} {
     set fall [expr {[delay $figures chain_fall] * 1e12}]
     set folder [file join $root build study tt opensta]
     set sta [timing::run $folder [study::routed rca16_exact v] [study::routed rca16_exact spef]]
-    say [format "0x0000 + 0xFFFF, ci rising %.1f ps against OpenSTA %.1f ps, ci falling %.1f ps against %.1f ps" \
-        $rise [dict get $sta rise] $fall [dict get $sta fall]]
+    record "delay of 0x0000 + 0xFFFF, ci rising, against OpenSTA" [format "%.1f ps" $rise] [format "%.1f ps" [dict get $sta rise]] "within 15%"
+    record "the same, ci falling" [format "%.1f ps" $fall] [format "%.1f ps" [dict get $sta fall]] "within 15%"
+    record "fall less rise" [format "%.1f ps" [expr {$fall - $rise}]] [format "%.1f ps" [expr {[dict get $sta fall] - [dict get $sta rise]}]] \
+        "same sign, within 30%"
     lappend problems {*}[timing::compare $rise $fall [dict get $sta rise] [dict get $sta fall]]
 
     # Liberty energy and C V^2 of the rising nets
     set energy [dict get $figures chain_rise energy]
     lassign [liberty_energy [cells::contents [file join $root views lib hapra_tt.lib]] \
         [dict get $data wires] [dict get $data load] $vdd $study::slew] internal charged first
-    say [format "energy of 0x0000 + 0xFFFF with ci rising %.1f fJ against the Liberty's %.1f fJ internal and %.1f fJ C V^2" \
-        [expr {$energy * 1e15}] [expr {$internal * 1e15}] [expr {$charged * 1e15}]]
+    record "energy of 0x0000 + 0xFFFF, ci rising, against the Liberty's internal energy and C V^2 of the carry nets" \
+        [format "%.1f fJ" [expr {$energy * 1e15}]] \
+        [format "%.1f fJ (%.1f + %.1f)" [expr {($internal + $charged) * 1e15}] [expr {$internal * 1e15}] [expr {$charged * 1e15}]] "within 30%"
     lappend problems {*}[within energy $energy [expr {$internal + $charged}] [dict get $tolerances liberty]]
 
     # the input energy is the charge of carry[0], its wire and the CI pin of adder0
     set drawn [dict get $figures chain_rise input]
-    say [format "input energy of the same vector %.2f fJ against C V^2 of carry\[0\] %.2f fJ" \
-        [expr {$drawn * 1e15}] [expr {$first * 1e15}]]
+    record "input energy of the same vector, against C V^2 of carry\[0\]" [format "%.2f fJ" [expr {$drawn * 1e15}]] \
+        [format "%.2f fJ" [expr {$first * 1e15}]] "within 30%"
     lappend problems {*}[within "input energy" $drawn $first [dict get $tolerances liberty]]
 
     # 10 fF on a rising and on a falling net
@@ -282,16 +286,19 @@ proc second::run {data results summary} {
     set rising [expr {[dict get $figures probe_rising settled] - $base}]
     set falling [expr {[dict get $figures probe_falling settled] - $base}]
     lappend problems {*}[probe_problems $rising $falling $expected]
-    say [format "10 fF moves the settled energy by %.2f fJ on a rising net and %.2f fJ on a falling one, C V^2 is %.2f fJ" \
-        [expr {$rising * 1e15}] [expr {$falling * 1e15}] [expr {$expected * 1e15}]]
+    record "settled energy added by 10 fF on carry\[8\], which rises" [format "%.2f fJ" [expr {$rising * 1e15}]] \
+        [format "%.2f fJ" [expr {$expected * 1e15}]] "within 10%"
+    record "settled energy added by 10 fF on sum\[8\], which falls" [format "%.2f fJ" [expr {$falling * 1e15}]] \
+        [format "%.2f fJ" [expr {$expected * 1e15}]] "under a tenth"
 
     # the pulse that returns keeps its delay
     set pulse [dict get $figures pulse]
     if {[dict get $pulse delay] eq ""} {
         lappend problems "0x8000 + 0 to 0x7FFF + 1 has no delay"
     } else {
-        say [format "0x8000 + 0 to 0x7FFF + 1 takes %.1f ps to the last crossing of %s" \
-            [expr {[dict get $pulse delay] * 1e12}] [dict get $pulse last]]
+        record "delay of 0x8000 + 0 to 0x7FFF + 1, whose s\[15\] falls and returns" \
+            [format "%.1f ps to %s" [expr {[dict get $pulse delay] * 1e12}] [dict get $pulse last]] \
+            [format "%.1f ps, the full ripple" $rise] "a delay"
     }
     return $problems
 }

@@ -226,6 +226,25 @@ test study-7.11 {an energy at half or twice the estimate fails} -body {
     list [llength [second::within energy 50e-15 100e-15 0.3]] [llength [second::within energy 200e-15 100e-15 0.3]]
 } -result {1 1}
 
+# options
+test study-9.1 {vector counts of each corner} -body {
+    study::counts tt=200,ss=100 {tt ss}
+} -result {tt 200 ss 100}
+
+test study-9.2 {a corner without a count fails} -body {
+    study::counts tt=20 {tt ff}
+} -returnCodes error -result {no vector count for corner ff}
+
+test study-9.3 {a garbled count and a count under two fail} -body {
+    list [catch {study::counts tt=2x tt} one] $one [catch {study::counts tt=1 tt} other] $other
+} -result {1 {vector count 'tt=2x' is not CORNER=N with N of 2 or more} 1 {vector count 'tt=1' is not CORNER=N with N of 2 or more}}
+
+test study-9.4 {the seeded pairs are those of the reference, and 20 of them are the first of 200} -body {
+    set few [study::pairs 21 1]
+    set many [study::pairs 201 1]
+    list [llength $few] [expr {$few eq [lrange $many 0 20]}] [lindex $few 0]
+} -result [list 21 1 [string trim [exec python3 model/reference.py pairs 1 1]]]
+
 # statistics of the report
 test study-8.1 {energy times delay squared of one mean pair by hand: 150 fJ and 2.5 ns give 937.5 fJ ns^2} -body {
     statistics::edp 150 [expr {2500 / 1000.0}]
