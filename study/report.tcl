@@ -139,7 +139,12 @@ proc report::write {file summary corners blocks command cost} {
     set date [clock format [clock seconds] -format %Y-%m-%d -gmt 1]
     set lines [list ".. written by study/run.tcl (study/report.tcl); rerun make study to change it" "" \
         "Study of the 16-bit adders" "==========================" ""]
-    lappend lines "The figures below come from \`\`$command\`\` at commit $commit on $date, which took $cost." \
+    set simulated [format "It simulated %d runs in %.1f core-minutes (%.0f s on %d workers)" \
+        [dict get $cost runs] [dict get $cost minutes] [dict get $cost wall] [dict get $cost workers]]
+    if {[dict get $cost reused]} {
+        append simulated [format " and read %d runs from the waves that an earlier run had left from the same decks" [dict get $cost reused]]
+    }
+    lappend lines "The figures below come from \`\`$command\`\` at commit $commit on $date. $simulated." \
         "Each block was simulated on the same vectors, from each pair of \`\`model/reference.py pairs N 1\`\` to the next, and each difference is paired over the vectors that both blocks have." \
         "A difference under two standard errors is marked not resolved." ""
     foreach corner $corners {

@@ -152,9 +152,10 @@ proc study::main {arguments} {
         }
         error "[llength $char::failures] runs failed"
     }
-    set cost [format "%d runs, %.1f core-minutes in %.0f s on %d workers, %d runs taken from earlier waves" \
+    set cost [dict create runs $char::runs minutes [expr {$char::seconds / 60.0}] wall $wall \
+        workers $char::workers reused $study::reused]
+    puts [format "study: %d runs, %.1f core-minutes in %.0f s on %d workers, %d runs read from the waves of an earlier run" \
         $char::runs [expr {$char::seconds / 60.0}] $wall $char::workers $study::reused]
-    puts "study: $cost"
 
     # figures, the window rule and the second sources
     set summary [summarise $plan $corners $blocks]
