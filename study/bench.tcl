@@ -214,6 +214,21 @@ proc study::block {name routed spef corner} {
         between $between wires $wires load $load
 }
 
+# digest of the kit's model and OSDI files and of the ngspice version, taken once
+proc study::models {} {
+    variable models
+    global env
+    if {![info exists models]} {
+        set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+        set files [concat [lsort [glob -directory [file join $kit models] *.lib]] \
+            [lsort [glob -directory [file join $kit osdi] *.osdi]]]
+        set lines [lmap line [split [exec sha256sum {*}$files] \n] {lindex $line 0}]
+        lappend lines [lindex [split [exec ngspice -v] \n] 1]
+        set models [lindex [exec sha256sum << [join $lines \n]] 0]
+    }
+    return $models
+}
+
 # operand bits of a vector side: a, b and ci
 proc study::levels {operands} {
     variable width
@@ -245,7 +260,9 @@ proc study::deck {block corner from to window step {extra {}}} {
 
     set lines [list "* [dict get $block name] from [join $from] to [join $to] at [dict get $corner name], written by study/bench.tcl"]
     lappend lines ".lib $models [dict get $corner model]"
-    # the digest makes a cached run stale when a netlist changes under the same path
+    # the digests make a cached run stale when a netlist, the kit's models or ngspice change
+    # under the same paths
+    lappend lines "* models [models]"
     dict for {master item} [dict get $block cells] {
         lappend lines "* [lindex [exec sha256sum [lindex $item 0]] 0]" ".include [lindex $item 0]"
     }

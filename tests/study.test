@@ -162,6 +162,13 @@ test study-5.1 {only the inputs that rise are summed, and each source starts at 
     list [regexp -all -inline {v\S+ \S+ 0 pwl\([^)]*\)} $deck] [regexp -inline {let irise = [^\n]*} $deck]
 } -result {{{vcarry_0 carry_0 0 pwl(0 0.0 83.3333p 1.2)} {va_q_0 a_q_0 0 pwl(0 1.2 83.3333p 0.0)} {vb_q_0 b_q_0 0 pwl(0 0.0 83.3333p 1.2)}} {{let irise = 0*time + i(vcarry_0) + i(vb_q_0)}}}
 
+test study-5.2 {a deck names the digests of the kit's models and of every netlist it includes} -body {
+    set block [dict create name small adders {} cells [dict create hapra_mafa_1 [list [file normalize tests/cases/truth_maji.spice] {}]] \
+        inputs {} outputs {} between {} wires {} load 2.5e-15]
+    set deck [study::deck $block [dict get $char::corners tt] {0 0 0} {0 0 0} 1e-9 1e-11]
+    list [regexp -all {\n\* models [0-9a-f]{64}\n} $deck] [regexp -all {\n\* [0-9a-f]{64}\n\.include } $deck]
+} -result {1 1}
+
 # window rule
 test study-6.1 {a ripple just past the window less the margin fails, and one just inside passes} -body {
     set limit [expr {([dict get $study::windows tt] - $study::margin) * 1e12}]
