@@ -93,7 +93,7 @@ proc study::adders {text} {
     set adders {}
     foreach statement [split $text ";"] {
         set statement [string trim [regsub -all {\s+} $statement " "]]
-        if {![regexp {^(\S+)\s+\\?(adder\S*)\s*\((.*)\)$} $statement -> master name body]} continue
+        if {![regexp {^(\S+)\s+\\?(adder[^\s(]*)\s*\((.*)\)$} $statement -> master name body]} continue
         set pins {}
         foreach {match pin net} [regexp -all -inline {\.(\w+)\s*\(\s*([^()]*?)\s*\)} $body] {
             if {$net eq ""} continue
@@ -319,14 +319,30 @@ proc study::deck {block corner from to window step {extra {}}} {
     join $lines \n
 }
 
-# times at which a sampled signal crosses a level, in order
+# times at which a sampled signal crosses a level, in order. A sample that lands on the level
+# counts only when the signal goes on to the other side, at the first time it touched the level.
 proc study::crossings {times values level} {
     set found {}
-    set t0 [lindex $times 0]
-    set v0 [lindex $values 0]
-    foreach t1 [lrange $times 1 end] v1 [lrange $values 1 end] {
-        if {($v0 - $level) * ($v1 - $level) < 0 || ($v1 == $level && $v0 != $level)} {
-            lappend found [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+    set side 0
+    set touched {}
+    set t0 {}
+    set v0 {}
+    foreach t1 $times v1 $values {
+        if {$v1 == $level} {
+            if {$touched eq ""} {
+                set touched $t1
+            }
+        } else {
+            set now [expr {$v1 > $level ? 1 : -1}]
+            if {$side && $now != $side} {
+                if {$touched ne ""} {
+                    lappend found $touched
+                } else {
+                    lappend found [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
+                }
+            }
+            set side $now
+            set touched {}
         }
         set t0 $t1
         set v0 $v1
@@ -422,7 +438,8 @@ proc study::cached {folder deck} {
             return 0
         }
     }
-    expr {[cells::contents [file join $folder deck.sp]] eq "$deck\n"}
+    expr {[cells::contents [file join $folder deck.sp]] eq "$deck\n"
+        && [regexp {\nngspice-\S+ done\s*$} [cells::contents [file join $folder deck.log]]]}
 }
 
 # figures of a finished run, from its folder
@@ -440,11 +457,9 @@ proc study::submit {key block corner from to window step folder {extra {}}} {
     set callback [list apply {{key folder block vdd window text} {
         set study::results($key) [study::collect $folder $text $block $vdd $window]
     }} $key $folder $block [dict get $corner vdd] $window]
-    if {[cached $folder $deck]} {
+    # a kept run that cannot be read is simulated again
+    if {[cached $folder $deck] && ![catch {{*}$callback [cells::contents [file join $folder deck.log]]}]} {
         incr study::reused
-        if {[catch {{*}$callback [cells::contents [file join $folder deck.log]]} message]} {
-            lappend char::failures "$folder: $message"
-        }
         return
     }
     char::submit [dict create folder $folder deck $deck callback $callback]

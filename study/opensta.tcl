@@ -83,7 +83,11 @@ proc study::check_parasitics {} {
     report_parasitic_annotation -report_unannotated
     set report [sta::redirect_string_end]
     set missing [lmap line [split $report \n] { string trim $line }]
-    foreach net [get_nets {carry[*] sum[*]}] {
+    set nets [get_nets {carry[*] sum[*]}]
+    if {[llength $nets] != 2 * [llength [adders]] + 1} {
+        fail "[llength $nets] carry and sum nets, not [expr {2 * [llength [adders]] + 1}]"
+    }
+    foreach net $nets {
         foreach pin [get_pins -of_objects $net -filter "direction == output"] {
             if {[name $pin] in $missing} {
                 fail "net [name $net] has no parasitics"

@@ -43,7 +43,7 @@ proc study::flag {arguments name} {
 proc study::counts {text corners} {
     set counts {}
     foreach item [split $text ,] {
-        if {![regexp {^(\w+)=(\d+)$} $item -> corner count] || $count < 2} {
+        if {![regexp {^(\w+)=([1-9]\d*)$} $item -> corner count] || $count < 2} {
             error "vector count '$item' is not CORNER=N with N of 2 or more"
         }
         dict set counts $corner $count
@@ -77,7 +77,7 @@ proc study::main {arguments} {
     if {![llength $blocks] || [lsearch -glob $blocks -*] >= 0} {
         error "usage: tclsh study/run.tcl \[--corners tt,ss,ff\] \[--vectors tt=20,...\] \[--baseline N\] \[--fine N\] \[--second\] \[--report FILE\] BLOCK ..."
     }
-    if {![string is integer -strict $baseline] || ![string is integer -strict $fine]} {
+    if {![regexp {^(0|[1-9]\d*)$} $baseline] || ![regexp {^(0|[1-9]\d*)$} $fine]} {
         error "--baseline and --fine take a count"
     }
     if {![info exists env(PDK_ROOT)] || $env(PDK_ROOT) eq ""} {
@@ -168,14 +168,16 @@ proc study::main {arguments} {
         lappend problems {*}[second::run [dict get $plan tt rca16_exact] [array get results tt,rca16_exact,*] $summary]
     }
     puts [report::text $summary $corners $blocks]
-    if {$report ne ""} {
-        report::write $report $summary $corners $blocks $command $cost
-    }
     if {[llength $problems]} {
         foreach problem $problems {
             puts stderr "study: $problem"
         }
         error "[llength $problems] checks failed"
+    }
+
+    # the report is written only for a study that passed
+    if {$report ne ""} {
+        report::write $report $summary $corners $blocks $command $cost
     }
     return 0
 }

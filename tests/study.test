@@ -45,6 +45,11 @@ test study-1.1 {an output that crosses 50% three times counts at its last crossi
     rounded {*}[study::crossings {0 1 2 3 4} {0 1.2 0 1.2 1.2} 0.6]
 } -result {0.5 1.5 2.5}
 
+test study-1.4 {a sample that touches 50% and turns back is no crossing, and one that goes on crosses at its touch} -body {
+    list [study::crossings {0 1 2} {0 0.6 0} 0.6] [study::crossings {0 1 2 3} {0 0.6 0.6 0} 0.6] \
+        [study::crossings {0 1 2 3} {0 0.6 0.6 1.2} 0.6] [study::crossings {0 1 2} {1.2 0.6 0} 0.6]
+} -result {{} {} 1 1}
+
 test study-1.2 {the later of two outputs is taken whichever column comes first in the file} -body {
     set rows {{0 0 0 0 1.2} {1e-10 0 0 1.2 1.2} {2e-10 0 0 1.2 0} {3e-10 0 0 1.2 0}}
     set swapped [lmap row $rows {lreplace $row 3 4 [lindex $row 4] [lindex $row 3]}]
@@ -148,6 +153,26 @@ test study-4.6 {adder instances and their nets, escaped names included} -body {
     study::adders [text study_routed.v]
 } -result {adder0 {hapra_mafa_1 {A {a_q[0]} B {b_q[0]} CI {carry[0]} CO {carry[1]} S {sum[0]}}} adder1_half {sg13g2_xor2_1 {A {a_q[1]} B {b_q[1]} X adder1_p}}}
 
+test study-4.8 {an instance name written against its parenthesis} -body {
+    dict keys [study::adders "module x (a);\n  hapra_mafa_1 adder0(.A(a), .B(b));\nendmodule\n"]
+} -result adder0
+
+test study-4.9 {a kept run is reused only with the same deck and a log that ngspice finished} -body {
+    set folder [file join $::scratch kept]
+    file mkdir $folder
+    foreach {name text} {deck.sp "deck\n" wave.dat "time\n" deck.log "end sum_0 0\nngspice-45 done\n"} {
+        set channel [open [file join $folder $name] w]
+        puts -nonewline $channel $text
+        close $channel
+    }
+    set finished [study::cached $folder deck]
+    set other [study::cached $folder other]
+    set channel [open [file join $folder deck.log] w]
+    puts -nonewline $channel "end sum_0 0\n"
+    close $channel
+    list $finished $other [study::cached $folder deck]
+} -result {1 0 0}
+
 test study-4.7 {a netlist without adders fails} -body {
     study::adders "module x (a);\n  sg13g2_inv_1 u1 (.A(a), .Y(b));\nendmodule\n"
 } -returnCodes error -result {no adder instance in the netlist}
@@ -241,6 +266,10 @@ test study-9.1 {vector counts of each corner} -body {
 test study-9.2 {a corner without a count fails} -body {
     study::counts tt=20 {tt ff}
 } -returnCodes error -result {no vector count for corner ff}
+
+test study-9.5 {a count with a leading zero fails, since Tcl would read it as octal} -body {
+    study::counts tt=010 tt
+} -returnCodes error -result {vector count 'tt=010' is not CORNER=N with N of 2 or more}
 
 test study-9.3 {a garbled count and a count under two fail} -body {
     list [catch {study::counts tt=2x tt} one] $one [catch {study::counts tt=1 tt} other] $other
