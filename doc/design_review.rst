@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor), the three cases of a second review of the plan (C1 to C3), the reviews of the first and second amendments (P1 to P6, Q1 to Q5) and the misses of the project's own checks. For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
+This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor), the three cases of a second review of the plan (C1 to C3), the reviews of the first and second amendments (P1 to P6, Q1 to Q5), the study findings of the review of the third amendments (S9 to S14) and the misses of the project's own checks. For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
 
 Findings of the design review
 -----------------------------
@@ -24,12 +24,12 @@ Findings of the design review
      - serious
      - The study's delay measured on the wrong edge of ci still lies within the 15% and 30% windows of its OpenSTA comparison.
      - Rise and fall are compared apart, and the sign of fall less rise must agree.
-     - The study: a test that feeds the falling edge in place of the rising one must fail. Pending as study:second_sources.
+     - study/timing.tcl holds the study's delay of 0x0000 + 0xFFFF in rca16_exact to OpenSTA's on the routed block (study/opensta.tcl, A = 0 and B = 1 by case analysis, whose ``when`` conditions it checks, 50 ps on CI of adder0), each edge within 15% and fall less rise of the same sign and within 30%. Tests timing-1.6 and 1.7 feed the falling figure in place of the rising one with the preview's 2.46 and 2.80 ns, where each edge alone lies within 15%, and fail on the sign. Tests timing-1.2 to 1.5, 1.8 and 1.9 put each limit just past and just inside on both sides. The CI study runs the comparison at tt: in the CI run of commit fe4f7ae (2 cores) the study gave 2373.2 ps with ci rising and 2666.9 ps with ci falling against OpenSTA's 2211.5 and 2566.1 ps, 7.3% and 3.9% apart, with differences of 293.7 and 354.6 ps, 17% apart.
    * - R3
      - serious
      - The mean absolute error of rca16_ama2_k4 over 10,000 seeded pairs never equals the exact 1852/512.
      - The exact value is checked over the 512 low-order cases, and the sample within four standard errors.
-     - model/test_reference.py (pytest in ``make unit``): test_low_order_mae_ama2_k4 counts the 512 low-order cases and gets exactly 1852/512, and test_seeded_mae_ama2_k4_within_four_standard_errors holds the 10,000 pairs of seed 1 (3.5989, standard error 0.0388) within four standard errors of it. bench/icarus.tcl, in ``make test``, simulates rca16_ama2_k4 in Icarus on the same 512 cases and gets exactly 1852/512, and on the 10,000 pairs of seed 1 it gets 3.5989, 0.0183 from 3.6172 against a limit of 0.1554 (tests icarus-4.1 to 4.8 hold the figure just inside and just past four standard errors on both sides). The study's column remains. Pending as study:mean_absolute_error.
+     - model/test_reference.py (pytest in ``make unit``): test_low_order_mae_ama2_k4 counts the 512 low-order cases and gets exactly 1852/512, and test_seeded_mae_ama2_k4_within_four_standard_errors holds the 10,000 pairs of seed 1 (3.5989, standard error 0.0388) within four standard errors of it. bench/icarus.tcl, in ``make test``, simulates rca16_ama2_k4 in Icarus on the same 512 cases and gets exactly 1852/512, and on the 10,000 pairs of seed 1 it gets 3.5989, 0.0183 from 3.6172 against a limit of 0.1554 (tests icarus-4.1 to 4.8 hold the figure just inside and just past four standard errors on both sides). The study's column is the mean of the absolute error of ``model/reference.py histogram BLOCK 10000 1`` for every block, and the study fails unless it lies within four standard errors of ``model/reference.py mae BLOCK`` (tests study-7.1 to 7.4). doc/study.rst gives both for every approximate block.
    * - R4
      - serious
      - Characterising every side state on full grids needs over 200 core-minutes against a budget of 50.
@@ -39,7 +39,7 @@ Findings of the design review
      - serious
      - The first CI plan took 64 to 72 minutes on 8 cores and up to 199 on 2.
      - Only hapra_library and the CI study blocks are routed, Icarus runs on structural netlists, the CI study has 20 vectors at tt, and signoff runs beside the study.
-     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. With six cells and seven routed blocks the CI run of commit 7722e57 printed 951 s on 8 cores: characterisation 210 s (27.5 core-minutes), routing 343 s (41.8 core-minutes, seven flows on 2 threads each), pin access 176 s on 8 threads (about 23 core-minutes), and the Icarus bench 43.7 s for the eleven structural netlists and 4.7 s for the routed hapra_library. The study is measured when it exists, and the 2-core time when a 2-core machine runs CI. Pending as review:R5 and ci:two_cores.
+     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. With six cells and seven routed blocks the CI run of commit 7722e57 printed 951 s on 8 cores: characterisation 210 s (27.5 core-minutes), routing 343 s (41.8 core-minutes, seven flows on 2 threads each), pin access 176 s on 8 threads (about 23 core-minutes), and the Icarus bench 43.7 s for the eleven structural netlists and 4.7 s for the routed hapra_library. CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f and 951 s for commit 7722e57 with six cells and seven routed blocks (characterisation 27.5 core-minutes, routing 41.8, pin access about 23). The study is timed in CI: on a clean clone of commit fe4f7ae confined to 2 cores with ``taskset -c 0,1`` and an empty HOME, while ``make study`` ran on the other six, ``make test`` took 2797 s and passed. Of that, the characterisation took 527 s (17.4 core-minutes), the routing of seven blocks 962 s (32.0 core-minutes), the pin-access run 568 s on 2 threads, the Icarus bench 48 s, and the CI study 557 s (137 runs, 18.4 core-minutes) beside ``signoff run``.
    * - R6
      - serious
      - With an empty HOME no .spiceinit is read and the kit's models fail to load. The kit's own .spiceinit finds the OSDI files through $PDK, which names another kit on these machines.
@@ -69,17 +69,17 @@ Findings of the design review
      - minor
      - C V^2 summed over every switched net counts falling nets that draw nothing from VDD.
      - Only rising nets are counted, and 10 fF probes on a rising and a falling net check the sense.
-     - The study. Pending as study:second_sources.
+     - study/second.tcl sums the internal energy of hapra_tt.lib for every bit of 0x0000 + 0xFFFF with ci rising in rca16_exact and C V^2 of the carry nets, which rise, and holds the study's energy of that vector within 30% (tests study-7.10 and 7.11, just past 30% on either side, and half and twice). The same vector is run with 10 fF added to carry[8], which rises, and to sum[8], which falls: the settled energy must move by 14.4 fJ within 10% and by less than 1.44 fJ (tests study-7.5 and 7.6, a probe that swaps the two nets fails). In the CI run of commit fe4f7ae the energy was 435.3 fJ against 208.2 fJ internal and 228.2 fJ C V^2 (0.3% apart), and the probes moved the settled energy by 14.29 fJ and 0.16 fJ.
    * - M4
      - minor
      - Area in sites and energy times delay squared have no second source.
      - Sites from the LEF SIZE, and the product from one mean pair by hand.
-     - The study. Pending as study:area and study:energy_delay_squared.
+     - The study takes each block's sites from the Liberty area of every adder cell of its routed netlist and fails unless the LEF SIZE gives the same (tests study-7.7 to 7.9). Tests study-8.1 (150 fJ at 2.5 ns is 937.5 fJ ns^2) and statistics-8.1 (100 fJ at 2 ns is 400, and 4 ns gives 1600) hold energy times delay squared to hand figures.
    * - M5
      - minor
      - With unpaired vectors the standard error of the mean delay is larger than the effect of k = 4.
      - One seeded vector set for every block, paired differences with their standard error, figures from ``make study`` only.
-     - The study. Pending as study:statistics.
+     - Every block runs the vectors of ``model/reference.py pairs N 1`` (test study-9.4). study/statistics.tcl pairs the vectors that both blocks have and gives the standard error of the mean difference and a bootstrap standard error of the difference of medians (tests statistics-4.1 to 5.4, 7.1 to 7.6). doc/study.rst is written by ``make study`` alone and names its command, commit and date.
    * - M6
      - minor
      - ngspice takes two threads by default.
@@ -109,7 +109,7 @@ C1 was shown with the planned netlist in ngspice, and C2 and C3 were checked aga
      - serious
      - A vector whose outputs pulse and return (rca16_exact from 0x8000 + 0 to 0x7FFF + 1) changes no output, so the study drops it, although it is among the slowest. A last-settling bit that returns is ignored, and the energy integral stops at the 50% crossing.
      - Delay is taken to the last 50% crossing of any output, pulses included. A vector in which no output crosses 50% has no delay. It is counted and reported, left out of the delay and energy statistics, and counted in the settled energy. The energy and the window follow P3 and P4.
-     - Not built yet. The study's metric tests include that vector. Pending as study:delay and study:energy.
+     - study::figures takes the latest crossing of any output, with each output's last crossing (tests study-1.1 to 1.3, three crossings of one output and unequal crossings in both orders). Test study-2.2 holds a pulse that returns to its return, and study-2.1 a vector with no crossing to no delay and its settled energy. The CI study and ``make study`` run 0x8000 + 0 to 0x7FFF + 1 on rca16_exact and fail when it has no delay. In the CI run of commit fe4f7ae that vector took 2278.5 ps to the last crossing of s[15], against 2373.2 ps for the full ripple of 0x0000 + 0xFFFF.
    * - C3
      - serious
      - hapra_ff.lib is committed but neither ``make`` nor CI rebuilds it, so after a layout change it can describe the old layout while CI passes and the pending list is empty.
@@ -144,12 +144,12 @@ A block of 32 hapra_mafa_1, 8 hapra_maji_1 and 76 flip-flops stopped in global r
      - serious
      - Energy integrated over a fixed window as long as the slowest ripple adds every cell's leakage for the rest of the window and flattens the differences between blocks, most at ss.
      - Energy runs from the start of the input ramp to the vector's delay and is the energy of every statistic. The settled-window energy is reported in its own column.
-     - The study. Pending as review:P3.
+     - The study's energy runs from the start of the input ramp to the vector's last crossing, and the settled energy over the window is its own column (test study-2.3 by hand: 0.1 mA from the supply and 0.05 mA into rising inputs at 1.2 V give 45 fJ to a crossing at 0.25 ns, 15 fJ of it from the inputs, and 180 fJ over 1 ns).
    * - P4
      - serious
      - A window that lasts until every node settles cannot end, because a cut-off stack node drifts by leakage for tens of microseconds, and a vector with no output crossing has no last crossing to stop at.
      - The window is a number for each corner, the slowest delay of any block there plus a stated margin. At its end every cell output and every net between cells must lie within 1% of its rail, or the run fails.
-     - The study. Pending as review:P4.
+     - Each corner's window is a number in study/bench.tcl, the longest ripple of any block with a full chain plus 0.4 ns. The study fails when a ripple and the margin exceed it (test study-6.1 just past and just inside), and when any cell output or net between cells ends more than 1% of vdd from its rails (tests study-2.4 to 2.6, 1.5% fails and 0.5% passes near either rail). In the ``make study`` run of commit fedfb84 the longest ripples were 2689 ps at tt, 4272 ps at ss and 1732 ps at ff, each of rca16_exact with ci falling, so the windows are 3.1, 4.7 and 2.2 ns, and every run of the 4480 settled.
    * - P5
      - minor
      - A change to the characteriser alone rewrites the tt and ss Liberty and leaves hapra_ff.lib with old tables, while the extracted netlists stay the same, so no pending row appears.
@@ -200,6 +200,51 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
      - With four approximate variants built, CI routes hapra_library and six study blocks, not five, so the routing budget was short by about a minute on 8 cores.
      - The budget counts seven routed blocks at 6 to 9 core-minutes each.
      - CI routes hapra_library and the k = 8 blocks of every built approximate variant with rca16_exact and rca16_kit, seven blocks with approximations 1 to 4 built. In the CI run of commit 7722e57 they took 5.3 to 6.7 core-minutes each, inside the 6 to 9 of the budget or under it, and 41.8 core-minutes in all against the 60 of the budget's routing row.
+
+Review of the study amendment
+-----------------------------
+
+A preview of the study on routed blocks found S9 after the review of the third amendments, and a review of the amended study found S10 to S14. The findings S1 to S8 of that review concern the adder hook and build step 3, and come with those issues.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 30 28 28
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+   * - S9
+     - serious
+     - A vector of a routed 16-bit block costs about 8 core-seconds at tt and 12 at ss, so 500 vectors at three corners on ten blocks need about 37 core-hours. The kit block was a sixth slower and costlier extracted than from its schematic, and a pulse that grazes 50% counted at a 2 ps step and not at 10 ps.
+     - ``make study`` runs 200 vectors at tt and 100 at ss and ff, the window is sized on the longest ripple, the kit cells come from ``signoff extract``, and a rerun at a fifth of the step bounds the step's effect on delay.
+     - ``make study`` runs 200 vectors at tt and 100 at ss and ff, 200 for rca16_exact and rca16_kit at every corner, the longest ripples and the second sources. Its run at commit 6bbdc84, on six cores beside the 2-core CI run, simulated 4480 runs in 386.4 core-minutes (3900 s), and its run at commit fedfb84, which wrote doc/study.rst with the same figures, simulated 4456 of them in 470.7 core-minutes on 8 workers (3565 s), about 6.4 and 7.8 core-hours against the 10 planned. The kit cells of rca16_kit come from ``signoff extract`` in ``make extract``. The first five vectors of rca16_exact rerun at a fifth of the step gave the same delays within 0.62 ps at tt and 0.24 ps at ss. At ff vector v001 moved by 1.1 ps (630.9 against 629.8 ps), which doc/study.rst names. Both runs of ``make study`` gave these figures.
+   * - S10
+     - serious
+     - The energy counted only the adders' supply current, so the charge that the input flip-flops spend on the adder's pins, heavier in hapra_mafa_1, was left out.
+     - The input sources' charge on rising edges times vdd is part of a vector's energy and its own column.
+     - The deck sums the current of the sources whose input rises (test study-5.1), and its integral is added to the energy and reported as input energy (test study-2.3). The CI study holds the input energy of 0x0000 + 0xFFFF with ci rising to C V^2 of carry[0], its wire and the CI pin of adder0 from the Liberty, within 30%. In the ``make study`` run of commit fedfb84 it was 15.58 fJ against 15.48 fJ.
+   * - S11
+     - serious
+     - At 100 vectors at ss the exact-to-kit delay difference is only 1.6 standard errors, medians had no standard error, and variants were compared only with exact and kit.
+     - rca16_exact and rca16_kit run 200 vectors at every corner, variants are paired at the same k, medians get a bootstrap standard error, and a difference under two standard errors is not resolved.
+     - ``make study`` gives ``--baseline 200``. doc/study.rst pairs every block with rca16_exact and rca16_kit and each variant with the others at the same k (test study-8.2 and 8.3 for the verdict in the report, statistics-7.1 to 7.4 just past and just short of two errors).
+   * - S12
+     - minor
+     - The plan said the window was the slowest delay of any block, while the amendment sized it on the longest ripple.
+     - One rule: the longest ripple of any block at the corner plus a stated margin.
+     - As P4. The longest ripple of each block on both ci edges is a column of doc/study.rst.
+   * - S13
+     - minor
+     - The CI study is about 136 runs, not the 10 core-minutes of the budget.
+     - The budget row holds 20 core-minutes, and the 2-core CI is measured again with the study in.
+     - The CI study is 137 runs: 120 vectors, 12 longest ripples and 5 runs of the second sources. It took 18.4 core-minutes in the 2-core CI run of commit fe4f7ae, where ``make test`` took 2797 s, within the 60 minutes of a CI run.
+   * - S14
+     - minor
+     - A 10 fF probe on the net that crosses last counts only about half its C V^2 in the energy to the delay.
+     - The probes compare settled energies.
+     - The probes are on carry[8] and sum[8], and study/second.tcl compares their settled energies (test study-7.5).
 
 Misses of the project's checks
 ------------------------------

@@ -11,7 +11,7 @@ hapra is an open library of exact and approximate mirror full-adder cells for IH
 | hapra_ama1_1 | approximation 1 of the mirror adder: CO = B \| A & CI, S = CI & !(A ^ B) (S wrong in rows 010 and 100, CO in 010) | 13 | 20 |
 | hapra_ama3_1 | approximation 3 of the mirror adder: CO of approximation 1, S = !CO (S wrong in rows 000, 010 and 111, CO in 010) | 10 | 13 |
 
-The drive-2 cells and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst and the project's design review is doc/design_review.rst.
+The drive-2 cells and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst, the study of the 16-bit adders built from the cells is doc/study.rst, and the project's design review is doc/design_review.rst.
 
 ## Baseline
 
@@ -22,7 +22,7 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
     make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss), Verilog and the routed blocks under build/
     make test    # unit tests, make, the pin-access run and the Metal2 blockage, then signoff run signoff/hapra.toml beside the Icarus bench and the CI study
     make metal2  # Metal2 blockage of every built cell, from its LEF (check/metal2.tcl)
-    make study   # every study block at tt, ss and ff, and doc/study.rst (about 80 minutes on 8 cores)
+    make study   # every study block at tt, ss and ff, and doc/study.rst (about an hour on 8 cores)
 
 model/reference.py holds the intended function of every cell and of the 16-bit ripple-carry blocks, written from the papers' truth tables alone. The project's tests and benches compare against it, and its command line serves them.
 
@@ -147,7 +147,7 @@ A vector goes from one operand pair to the next. Its run starts from the operati
 | ss | mos_ss | 1.08 V | 125 C | 4.7 ns | 10 ps |
 | ff | mos_ff | 1.32 V | -40 C | 2.2 ns | 10 ps |
 
-The window of a corner is the longest ripple of any block with a full carry chain plus a margin of 0.4 ns, rounded up to 0.1 ns. The blocks of approximation 4 are left out, because their carry chain is cut (CO = A), and a = 0xFFFF, b = 0 moves no output there. The study fails when a ripple and the margin exceed the window, and when any cell output or net between cells of any run lies more than 1% of vdd from both rails at the end of the window. The step is the print step of `.tran`, which also bounds ngspice's internal step. `make study` reruns the first five vectors of rca16_exact at a fifth of the step, and doc/study.rst names every vector whose delay moves by more than 1 ps.
+The window of a corner is the longest ripple of any block with a full carry chain plus a margin of 0.4 ns, rounded up to 0.1 ns. In the run of `make study` at commit fedfb84 the longest ripples were those of rca16_exact with ci falling, 2689 ps at tt, 4272 ps at ss and 1732 ps at ff. The blocks of approximation 4 are left out, because their carry chain is cut (CO = A), and a = 0xFFFF, b = 0 moves no output there. The study fails when a ripple and the margin exceed the window, and when any cell output or net between cells of any run lies more than 1% of vdd from both rails at the end of the window. The step is the print step of `.tran`, which also bounds ngspice's internal step. `make study` reruns the first five vectors of rca16_exact at a fifth of the step, and doc/study.rst names every vector whose delay moves by more than 1 ps.
 
 Statistics are the mean and median of delay and energy over the vectors that have them. Each block is set against rca16_exact and rca16_kit, and each variant against the others at the same k, as paired differences over the vectors that both have, with the standard error of the mean difference and a bootstrap standard error of the difference of medians (1000 resamples of the vectors, seed 1, study/statistics.tcl). A difference under two standard errors is written as not resolved.
 
@@ -162,13 +162,16 @@ Both runs also take the longest ripples of every block and, at tt, these second 
 |---|---|---|
 | OpenSTA on the routed rca16_exact with the tt Liberty (study/opensta.tcl), A = 0 and B = 1 by case analysis, 50 ps on CI of adder0, rise and fall apart | delay of 0x0000 + 0xFFFF with ci rising and with ci falling | each edge within 15%, and fall less rise of the same sign and within 30% |
 | internal energy of every bit from hapra_tt.lib at its own slew and loads, plus C V^2 of every carry net | energy of 0x0000 + 0xFFFF with ci rising | within 30% |
+| C V^2 of carry[0], its wire and the CI pin of adder0 from hapra_tt.lib | input energy of the same vector | within 30% |
 | 10 fF added to carry[8] (rising) and to sum[8] (falling) in the same vector | settled energy | moves by C V^2 (14.4 fJ) within 10% on the rising net, by less than a tenth of it on the falling net |
 | LEF SIZE of every adder cell | sites | equal |
 | `model/reference.py mae BLOCK`, every case of the approximate low-order bits | mean absolute error over the 10,000 pairs | within four standard errors |
 
 The vector 0x8000 + 0 to 0x7FFF + 1 of rca16_exact, whose s[15] falls and rises again, is run beside them, and the study fails when it has no delay. Energy times delay squared from one mean pair is held to a hand figure in test study-8.1.
 
-Each run keeps its folder under build/study/CORNER/BLOCK/VECTOR with its deck, log and waves. A later run whose deck is unchanged (the deck names the digest of every netlist it includes) reads the kept waves instead of simulating again, so a change to the statistics or the report costs no simulation. The study prints its runs and their time in core-minutes. A failed ngspice run, a missing, empty or garbled wave file or end value, a run that ends short of the window, an unsettled net, a ripple past the window, a garbled SPEF, pair or histogram, a block that is not routed and a second source past its limit make the study exit non-zero.
+The run of `make study` at commit fedfb84, which wrote doc/study.rst, simulated 4456 runs in 470.7 core-minutes (3565 s on 8 workers) after about 15 minutes of characterisation and routing.
+
+Each run keeps its folder under build/study/CORNER/BLOCK/VECTOR with its deck, log and waves. A later run whose deck is unchanged (the deck names the digests of every netlist it includes, of the kit's model and OSDI files and of the ngspice version) reads the kept waves instead of simulating again, so after a change to the statistics or the report `make study` simulates nothing, although it still characterises the cells and routes the blocks first. A kept run whose log does not end with ngspice's own last line, or whose figures cannot be read, is simulated again. The report is written only when every check of the study passes. The study prints its runs and their time in core-minutes. A failed ngspice run, a missing, empty or garbled wave file or end value, a run that ends short of the window, an unsettled net, a ripple past the window, a garbled SPEF, pair or histogram, a block that is not routed and a second source past its limit make the study exit non-zero.
 
 ## Views
 
