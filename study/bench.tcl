@@ -311,7 +311,7 @@ proc study::deck {block corner from to window step {extra {}}} {
         "tran [time $step] [time $window]" \
         "let irise = [join [concat {0*time} $rising] { + }]" \
         "wrdata wave.dat [join $vectors]"
-    foreach net [concat [dict get $block between]] {
+    foreach net [dict get $block between] {
         lappend lines "meas tran end_[node $net] find v([node $net]) at=[time $window]" \
             "echo \"end [node $net] \$&end_[node $net]\""
     }

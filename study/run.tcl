@@ -101,7 +101,7 @@ proc study::main {arguments} {
     }
 
     # vectors of each corner, the baselines with their own count
-    set largest [tcl::mathfunc::max [dict get $counts [lindex $corners 0]] $baseline {*}[dict values $counts]]
+    set largest [tcl::mathfunc::max $baseline {*}[dict values $counts]]
     set pairs [pairs [expr {$largest + 1}] $seed]
     set char::workers [exec nproc]
     set started [clock milliseconds]

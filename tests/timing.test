@@ -37,6 +37,18 @@ proc liberty {name replacements} {
     list $kit $file
 }
 
+# the three-bit netlist with text replaced, in the scratch folder
+proc variant {name replacements} {
+    set channel [open $::netlist]
+    set text [read $channel]
+    close $channel
+    set file [file join $::scratch $name.v]
+    set channel [open $file w]
+    puts -nonewline $channel [string map $replacements $text]
+    close $channel
+    return $file
+}
+
 # a CI timing group's head as the characteriser writes it
 proc arc {sense {when ""}} {
     set text "related_pin : \"CI\";\n        timing_sense : $sense;\n        timing_type : combinational;"
@@ -141,11 +153,14 @@ test timing-3.3 {a missing SPEF or an unset variable fails} -body {
 } -result {{1 {{opensta.tcl: cannot read tests/cases/timing_absent.spef}}} {1 {{opensta.tcl: TIMING_SPEF is not set}}}}
 
 test timing-3.4 {a cell that no Liberty holds fails the link} -body {
-    sta tests/cases/timing_unlinked.v $spef
-} -result {1 {{Warning 199: tests/cases/timing_unlinked.v line 29, module hapra_nocell_1 not found for instance co_reg.} {opensta.tcl: cannot link rca16_exact}}}
+    set file [variant unlinked {"sg13g2_dfrbpq_1 co_reg" "hapra_nocell_1 co_reg"}]
+    string map [list $file NETLIST] [sta $file $spef]
+} -result {1 {{Warning 199: NETLIST line 29, module hapra_nocell_1 not found for instance co_reg.} {opensta.tcl: cannot link rca16_exact}}}
 
 test timing-3.5 {no path through adder0/CI fails} -body {
-    sta tests/cases/timing_no_path.v $spef
+    # ci_reg on a clock that is never defined
+    sta [variant no_path {"(clk, rst_n," "(clk, ci_clk, rst_n," "input clk, rst_n," "input clk, ci_clk, rst_n,"
+        "ci_reg (.CLK(clk)" "ci_reg (.CLK(ci_clk)"}] $spef
 } -result {1 {{opensta.tcl: no path through adder0/CI with ci rise}}}
 
 test timing-3.6 {a chain net missing from the SPEF fails} -body {
