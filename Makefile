@@ -15,12 +15,17 @@ VARIANTS := $(patsubst %/1,%,$(filter ama%/1,$(BUILT)))
 BLOCKS := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
 ROUTED := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k8)
 
+# tests/cases/add16_rtl.v synthesised by the flow through flow/adders.v; make adder-hook routes the
+# same RTL with the flow's own carry map and without the hook
+RTL := add16_rtl
+RTL_COMPARED := add16_rtl_prefix add16_rtl_plain
+
 # the study's blocks; CI runs the routed ones at tt, make study routes the rest and runs every corner
 STUDIED := rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
 STUDIED_CI := $(filter $(ROUTED),$(STUDIED))
 KIT_CELLS := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 
-.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access metal2 icarus icarus-routed signoff test corners study study-ci
+.PHONY: all layout lef cdl extract lib verilog blocks route views leaves unit access metal2 abc icarus icarus-routed signoff test corners study study-ci adder-hook
 
 all: layout lef cdl lib verilog route
 
@@ -49,11 +54,11 @@ verilog: lib
 
 # structural netlists and flow set-up of every block, under build/block
 blocks:
-	tclsh block/rca16.tcl $(BLOCKS)
+	tclsh block/rca16.tcl $(BLOCKS) $(RTL) $(RTL_COMPARED)
 
 # each routed block in its own folder under build/flow; the GDS must come from the same build/mag
 route: blocks lef lib
-	tclsh block/route.tcl $(ROUTED)
+	tclsh block/route.tcl $(ROUTED) $(RTL)
 
 # small views for commit; CI never runs this
 views: layout lef cdl lib verilog
@@ -81,12 +86,25 @@ access: lef
 metal2: lef
 	tclsh check/metal2.tcl $(addprefix build/lef/,$(addsuffix .lef,$(CELLS)))
 
+# each Liberty mapped by Yosys and ABC beside the kit's typical Liberty, as the flow's synthesis reads it
+abc: lib
+	tclsh check/abc.tcl build/lib/hapra_tt.lib build/lib/hapra_ss.lib
+
 # error histograms of the structural netlists against the reference model
 icarus: blocks
 	tclsh bench/icarus.tcl $(BLOCKS)
 
 icarus-routed:
-	tclsh bench/icarus.tcl --dir build/icarus/routed --netlist build/flow/hapra_library/results/ihp-sg13g2/hapra_library/base/6_final.v hapra_library
+	@status=0; for block in hapra_library $(RTL); do \
+		tclsh bench/icarus.tcl --dir build/icarus/routed --netlist build/flow/$$block/results/ihp-sg13g2/$$block/base/6_final.v $$block || status=1; \
+	done; exit $$status
+
+# the RTL with the flow's Kogge-Stone carry map, with and without the hook, beside add16_rtl of make
+adder-hook: all
+	tclsh block/route.tcl $(RTL_COMPARED)
+	@status=0; for block in $(RTL_COMPARED); do \
+		tclsh bench/icarus.tcl --dir build/icarus/routed --netlist build/flow/$$block/results/ihp-sg13g2/$$block/base/6_final.v $$block || status=1; \
+	done; exit $$status
 
 signoff:
 	signoff run signoff/hapra.toml
@@ -102,7 +120,7 @@ study: all
 		--report doc/study.rst --command "make study" $(STUDIED)
 
 # signoff runs beside the Icarus bench and the CI study, and its report follows theirs
-test: unit all access metal2
+test: unit all access metal2 abc
 	iverilog -o build/verilog/hapra.vvp build/verilog/hapra.v
 	@$(MAKE) --no-print-directory signoff > build/signoff.txt 2>&1 & signoff=$$!; status=0; \
 	$(MAKE) --no-print-directory icarus icarus-routed study-ci || status=1; \

@@ -305,9 +305,22 @@ proc icarus::sources {netlist} {
     return $files
 }
 
+# the one module of a netlist, which a routed block of the flow names after its design
+proc icarus::module {netlist} {
+    set channel [open $netlist]
+    set text [read $channel]
+    close $channel
+    set names [regexp -all -inline -line {^\s*module\s+([A-Za-z_][A-Za-z0-9_$]*)} $text]
+    if {[llength $names] != 2} {
+        error "$netlist holds [expr {[llength $names] / 2}] modules, one expected"
+    }
+    return [lindex $names 1]
+}
+
 # one simulation of the pairs in its own folder; signed errors in pair order
 proc icarus::simulate {folder block netlist pairs} {
     set sources [sources [file normalize $netlist]]
+    set block [module [lindex $sources 0]]
     file mkdir $folder
     set names {testbench.v pairs.hex simulation.vvp compile.log simulation.log output.txt}
     foreach name $names {

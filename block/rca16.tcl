@@ -1,6 +1,7 @@
 #!/usr/bin/env tclsh
 # usage: tclsh block/rca16.tcl [-dir DIR] BLOCK [BLOCK ...]
-# writes DIR/BLOCK/BLOCK.v, BLOCK.sdc, config.mk and dont_touch.tcl (DIR defaults to build/block)
+# writes DIR/BLOCK/BLOCK.v, BLOCK.sdc, config.mk and dont_touch.tcl (DIR defaults to build/block); a block
+# that the flow synthesises from RTL gets only its constraints and config.mk
 
 namespace eval rca16 {
     variable width 16
@@ -16,6 +17,35 @@ namespace eval rca16 {
     # bit kinds of hapra_library from bit 0 up
     variable library {ama4 ama4 ama3 ama3 ama2 ama2 ama1 ama1
         mafa mafa mafa mafa mafa mafa majority majority}
+
+    # blocks synthesised by the flow from tests/cases/add16_rtl.v: the adder hook, SYNTH_OPERATIONS_ARGS
+    # (empty for the flow's own Kogge-Stone carry map) and the least count of hapra_mafa_1 routed
+    variable design add16_rtl
+    variable rtl {
+        add16_rtl {hook 1 operations -booth least 14}
+        add16_rtl_prefix {hook 1 operations {} least 0}
+        add16_rtl_plain {hook 0 operations {} least 0}
+    }
+
+    # the approximate cells are for the designer to place; ABC would take hapra_maji_1 for plain logic
+    variable dont_use {hapra_ama1_1 hapra_ama2_1 hapra_ama3_1 hapra_ama4_1 hapra_maji_1}
+}
+
+proc rca16::synthesised {block} {
+    variable rtl
+    dict exists $rtl $block
+}
+
+# whether a block holds hapra cells: every written block, and a synthesised one with the hook
+proc rca16::hooked {block} {
+    variable rtl
+    expr {![dict exists $rtl $block] || [dict get $rtl $block hook]}
+}
+
+# least count of hapra_mafa_1 in the routed netlist of a synthesised block
+proc rca16::least {block} {
+    variable rtl
+    dict get $rtl $block least
 }
 
 # bit kinds of a block from bit 0 up: a hapra variant, kit or majority
@@ -129,10 +159,10 @@ proc rca16::netlist {block} {
     return [join $lines \n]
 }
 
-proc rca16::constraints {block} {
+proc rca16::constraints {design} {
     variable period
     return [join [list "# written by block/rca16.tcl" \
-        "current_design $block" \
+        "current_design $design" \
         "create_clock -name clk -period $period \[get_ports clk\]" \
         "set_input_delay 0 -clock clk \[delete_from_list \[all_inputs\] \[get_ports clk\]\]" \
         "set_output_delay 0 -clock clk \[all_outputs\]" ""] \n]
@@ -187,6 +217,50 @@ proc rca16::config {block folder} {
     return [join $lines \n]
 }
 
+# flow set-up of a block that the flow synthesises, with the lines that the README gives a user
+proc rca16::rtl_config {block folder} {
+    variable root
+    variable design
+    variable rtl
+    variable die
+    variable core
+    variable dont_use
+    set build [file join $root build]
+    set lines [list "# written by block/rca16.tcl" \
+        "export DESIGN_NAME = $design" \
+        "export DESIGN_NICKNAME = $block" \
+        "export PLATFORM = ihp-sg13g2" "" \
+        "export VERILOG_FILES = [file join $root tests cases $design.v]" \
+        "export SDC_FILE = [file join $folder $design.sdc]"]
+    if {[dict get $rtl $block hook]} {
+        # every cell with committed views, in the files that make writes under build
+        set cells [lsort [glob -nocomplain -tails -directory [file join $root views lef] hapra_*.lef]]
+        if {![llength $cells]} {
+            error "$block: no hapra LEF in views/lef"
+        }
+        set cells [lmap cell $cells {file rootname $cell}]
+        lappend lines "" \
+            "export ADDITIONAL_LEFS = [join [lmap cell $cells {file join $build lef $cell.lef}]]" \
+            "export ADDITIONAL_GDS = [join [lmap cell $cells {file join $build gds $cell.gds}]]" \
+            "export ADDITIONAL_TYP_LIBS = [file join $build lib hapra_tt.lib]" \
+            "export ADDITIONAL_SLOW_LIBS = [file join $build lib hapra_ss.lib]"
+        set fast [file join $build lib hapra_ff.lib]
+        if {[file exists $fast]} {
+            lappend lines "export ADDITIONAL_FAST_LIBS = $fast"
+        }
+        lappend lines "export ADDER_MAP_FILE = [file join $root flow adders.v]" \
+            "export DONT_USE_CELLS = [join $dont_use]"
+        set operations [dict get $rtl $block operations]
+        if {$operations ne ""} {
+            lappend lines "export SYNTH_OPERATIONS_ARGS = $operations"
+        }
+    }
+    lappend lines "" "export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2" \
+        "export DIE_AREA = $die" \
+        "export CORE_AREA = $core" ""
+    return [join $lines \n]
+}
+
 proc rca16::hold {block} {
     set nets {carry[*] sum[*]}
     if {[lsearch -regexp [bits $block] {^(kit|majority)$}] >= 0} {
@@ -218,9 +292,16 @@ proc rca16::main {arguments} {
     if {![llength $arguments]} {
         error "usage: tclsh block/rca16.tcl \[-dir DIR\] BLOCK \[BLOCK ...\]"
     }
+    variable design
     foreach block $arguments {
-        bits $block
         set folder [file join [file normalize $dir] $block]
+        if {[synthesised $block]} {
+            file mkdir $folder
+            write [file join $folder $design.sdc] [constraints $design]
+            write [file join $folder config.mk] [rtl_config $block $folder]
+            continue
+        }
+        bits $block
         file mkdir $folder
         write [file join $folder $block.v] [netlist $block]
         write [file join $folder $block.sdc] [constraints $block]

@@ -1,13 +1,16 @@
 #!/usr/bin/env tclsh
 # usage: tclsh block/route.tcl BLOCK [BLOCK ...]
 # places and routes each written block in build/flow/BLOCK with OpenROAD-flow-scripts, all at once,
-# then holds each routed netlist to the written one
+# then holds each routed netlist to the written one, or a synthesised block to its hapra_mafa_1 count,
+# and checks the supplies of every hapra instance
 
 namespace eval route {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname $here]
     variable platform ihp-sg13g2
 }
+
+source [file join $route::here rca16.tcl]
 
 proc route::cores {} {
     if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
@@ -84,12 +87,31 @@ proc route::main {blocks} {
         set used [expr {$used + $minutes}]
         puts [format "route: %s in %.0f s, %.1f core-minutes on %d threads" $block $wall $minutes $share]
 
-        set written [file join $root build block $block $block.v]
+        # a synthesised block is held to its count of hapra_mafa_1, a written one to its adders
         set routed [file join [result $block] 6_final.v]
-        if {[catch {exec tclsh [file join $root check cells.tcl] $written $routed 2>@1} output]} {
-            puts stderr $output
-            lappend failed $block
+        if {[rca16::synthesised $block]} {
+            set report [file join $folder logs $::route::platform $block base 6_report.json]
+            set check [list [file join $root check rtl.tcl] --least [rca16::least $block] $report $routed]
         } else {
+            set check [list [file join $root check cells.tcl] [file join $root build block $block $block.v] $routed]
+        }
+        set commands [list $check]
+        if {[rca16::hooked $block]} {
+            lappend commands [list [file join $root check supplies.tcl] --dir [file join $folder supplies] \
+                [file join [result $block] 6_final.odb]]
+        }
+
+        # check/cells.tcl names the block itself
+        foreach command $commands {
+            set failure [catch {exec tclsh {*}$command 2>@1} output]
+            if {![string match "$block: *" $output]} {
+                set output "$block: $output"
+            }
+            if {$failure} {
+                puts stderr $output
+                lappend failed $block
+                break
+            }
             puts $output
         }
     }

@@ -624,9 +624,10 @@ proc char::main {arguments} {
         file mkdir [file join $root build lib]
         foreach name $names {
             set corner [dict get $corners $name]
-            set lines [liberty::header hapra_$name $corner $char::slews [dict get $char::loads 1] $digest]
-            foreach cell $cells {
-                lappend lines {*}[liberty::cell [assemble $cell $corner]]
+            set assembled [lmap cell $cells {assemble $cell $corner}]
+            set lines [liberty::header hapra_$name $corner $char::slews $digest [liberty::templates $assembled]]
+            foreach cell $assembled {
+                lappend lines {*}[liberty::cell $cell]
             }
             lappend lines "\}"
             set path [file join $root build lib hapra_$name.lib]

@@ -38,7 +38,35 @@ proc liberty::table {group template slews loads rows convert indent} {
     return $lines
 }
 
-proc liberty::header {name corner slews loads digest} {
+proc liberty::template {kind slews loads} {
+    return ${kind}_[llength $slews]x[llength $loads]
+}
+
+# template name -> {slews loads} of the first table of each size, delay before energy, smallest first
+proc liberty::templates {cells} {
+    set found [dict create]
+    foreach cell $cells {
+        foreach {kind key} {delay arcs energy powers} {
+            foreach table [dict get $cell $key] {
+                set slews [dict get $table slews]
+                set loads [dict get $table loads]
+                set name [template $kind $slews $loads]
+                if {![dict exists $found $name]} {
+                    dict set found $name [list $kind [llength $slews] [llength $loads] $slews $loads]
+                }
+            }
+        }
+    }
+    set order [lsort -index 0 [lsort -integer -index 1 [lsort -integer -index 2 [dict values $found]]]]
+    set templates [dict create]
+    foreach item $order {
+        lassign $item kind rows columns slews loads
+        dict set templates [template $kind $slews $loads] [list $slews $loads]
+    }
+    return $templates
+}
+
+proc liberty::header {name corner slews digest templates} {
     set vdd [dict get $corner vdd]
     set temp [dict get $corner temp]
     set lines [list "library ($name) \{" \
@@ -65,11 +93,19 @@ proc liberty::header {name corner slews loads digest} {
     lappend lines "  slew_derate_from_library : 1;" \
         "  nom_process : 1;" "  nom_temperature : $temp;" "  nom_voltage : $vdd;" \
         "  operating_conditions ($name) \{" "    process : 1;" "    temperature : $temp;" "    voltage : $vdd;" "  \}" \
-        "  default_operating_conditions : $name;" \
-        "  lu_table_template (delay_7x7) \{" "    variable_1 : input_net_transition;" "    variable_2 : total_output_net_capacitance;" \
-        "    index_1 (\"[index $slews ns]\");" "    index_2 (\"[index $loads pf]\");" "  \}" \
-        "  power_lut_template (energy_7x7) \{" "    variable_1 : input_transition_time;" "    variable_2 : total_output_net_capacitance;" \
-        "    index_1 (\"[index $slews ns]\");" "    index_2 (\"[index $loads pf]\");" "  \}"
+        "  default_operating_conditions : $name;"
+
+    # ABC asserts that a table's own index has its template's size
+    dict for {template index} $templates {
+        lassign $index first second
+        if {[string match delay_* $template]} {
+            lappend lines "  lu_table_template ($template) \{" "    variable_1 : input_net_transition;"
+        } else {
+            lappend lines "  power_lut_template ($template) \{" "    variable_1 : input_transition_time;"
+        }
+        lappend lines "    variable_2 : total_output_net_capacitance;" \
+            "    index_1 (\"[index $first ns]\");" "    index_2 (\"[index $second pf]\");" "  \}"
+    }
     return $lines
 }
 
@@ -100,7 +136,7 @@ proc liberty::cell {cell} {
                 lappend lines "        when : \"[dict get $arc when]\";"
             }
             foreach group {cell_rise rise_transition cell_fall fall_transition} {
-                lappend lines {*}[table $group delay_7x7 $slews $loads [dict get $arc $group] ns 8]
+                lappend lines {*}[table $group [template delay $slews $loads] $slews $loads [dict get $arc $group] ns 8]
             }
             lappend lines "      \}"
         }
@@ -108,8 +144,10 @@ proc liberty::cell {cell} {
             if {[dict get $power output] ne $pin} continue
             lappend lines "      internal_power () \{" "        related_pin : \"[dict get $power input]\";" \
                 "        when : \"[dict get $power when]\";"
+            set slews [dict get $power slews]
+            set loads [dict get $power loads]
             foreach group {rise_power fall_power} {
-                lappend lines {*}[table $group energy_7x7 [dict get $power slews] [dict get $power loads] [dict get $power $group] pj 8]
+                lappend lines {*}[table $group [template energy $slews $loads] $slews $loads [dict get $power $group] pj 8]
             }
             lappend lines "      \}"
         }

@@ -1,7 +1,7 @@
 Design review
 =============
 
-This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor), the three cases of a second review of the plan (C1 to C3), the reviews of the first and second amendments (P1 to P6, Q1 to Q5), the study findings of the review of the third amendments (S9 to S14) and the misses of the project's own checks. For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
+This table follows the findings of the plan's design review (R1 to R8 serious, M1 to M6 minor), the three cases of a second review of the plan (C1 to C3), the reviews of the first and second amendments (P1 to P6, Q1 to Q5), the findings of the review of the third amendments (S1 for the adder hook, and S9 to S14 for the study) and the misses of the project's own checks. For each it gives the failing case, the fix, and the test or run that covers it. A finding whose test belongs to a later build step names that step and keeps a row on signoff/pending, given in the last column, until the test exists.
 
 Findings of the design review
 -----------------------------
@@ -204,7 +204,7 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
 Review of the study amendment
 -----------------------------
 
-A preview of the study on routed blocks found S9 after the review of the third amendments, and a review of the amended study found S10 to S14. The findings S1 to S8 of that review concern the adder hook and build step 3, and come with those issues.
+The review of the third amendments found S1 in the adder hook. A preview of the study on routed blocks found S9 after that review, and a review of the amended study found S10 to S14. The findings S2 to S8 concern build steps 3 and 4 and the ff corner, and come with them.
 
 .. list-table::
    :header-rows: 1
@@ -215,6 +215,11 @@ A preview of the study on routed blocks found S9 after the review of the third a
      - failing case
      - fix
      - covered by
+   * - S1
+     - serious
+     - The RTL test asked for at least 14 hapra_mafa_1 in a routed 16-bit ``a + b + ci``, but the flow's default synthesis adds a Kogge-Stone carry map before extract_fa runs, and only 9 of the full adders found keep three live inputs.
+     - The README lines and the RTL test set SYNTH_OPERATIONS_ARGS to ``-booth``, without that map, and leave SWAP_ARITH_OPERATORS unset, and the README says what the flow's default gives.
+     - S1_COVERED
    * - S9
      - serious
      - A vector of a routed 16-bit block costs about 8 core-seconds at tt and 12 at ss, so 500 vectors at three corners on ten blocks need about 37 core-hours. The kit block was a sixth slower and costlier extracted than from its schematic, and a pulse that grazes 50% counted at a 2 ps step and not at 10 ps.
@@ -277,6 +282,9 @@ Misses of the project's checks
    * - block/rca16.tcl, first dont_touch.tcl
      - The first routed hapra_library failed signoff's routed check on LVS (1291 nets in the layout, 1339 in the schematic), with VDD and VSS of every adder instance open in the schematic. The flow's global_connect skips dont_touch instances (ODB-0383), and the adders were marked before the floorplan.
      - dont_touch.tcl joins VDD and VSS with global_connect before it marks the adders (test block-1.9), and the routed check passes.
+   * - char/liberty.tcl, one template for every table
+     - Every delay table was declared under delay_7x7, although the characteriser adds points where a table bends, and 128 of the 144 delay tables of hapra_tt.lib (136 in hapra_ss.lib) held 8 to 11 index points. OpenSTA and signoff read the files, and the blocks never met ABC because SYNTH_NETLIST_FILES skips it. A synthesis with hapra_tt.lib in LIB_FILES stopped in ABC on ``Assertion '!vIndex1 || Vec_FltSize(vIndex1) == Vec_FltSize(vInd1)' failed`` and ``ABC failed with status 6``.
+     - The writer declares each table under a template of its own size (delay_9x8, for example), each template once in the header (test char-9.4 and 9.5). Test liberty-4.1 holds every table of hapra_maji_1 in the committed hapra_tt.lib to the old writer's (tests/cases/liberty_maji_7x7.lib, from commit ee9cd66) index for index and value for value, and test liberty-4.2 finds every table of both committed files under a template of its size. ``make abc`` maps a small design with each built Liberty through Yosys and ABC in ``make test`` (check/abc.tcl). The committed files pass, and a table of 3 by 2 under a 2 by 2 template stops ABC on the same assertion and fails (tests abc-1.1 to 1.3). The RTL block add16_rtl is synthesised by the flow with hapra_tt.lib in LIB_FILES.
    * - block/rca16.tcl, first netlists
      - rca16_kit and hapra_library named some instances like their output wires (adderN_half), which Verilog forbids. OpenROAD read and routed them, and iverilog refused them, so the Icarus bench failed both blocks.
      - The wires take other names (adderN_p, adderN_g, adderN_half_n). Test block-1.10 looks for a wire named like an instance in rca16_kit, hapra_library and rca16_ama4_k8, and the Icarus bench passes every block.

@@ -195,6 +195,8 @@ def test_block_bits_of_study_blocks():
     assert reference.block_bits("rca16_exact") == ("exact",) * 16
     assert reference.block_bits("rca16_ama2_k4") == ("ama2",) * 4 + ("exact",) * 12
     assert reference.block_bits("rca16_kit") == ("exact",) * 16
+    for name in ("add16_rtl", "add16_rtl_prefix", "add16_rtl_plain"):
+        assert reference.block_bits(name) == ("exact",) * 16
     pairs = reference.seeded_pairs(300, 2)
     assert reference.block_histogram(pairs, "rca16_ama4_k8") == reference.error_histogram(pairs, "ama4", 8)
 

@@ -220,4 +220,81 @@ test block-4.3 {a FLOW_HOME with no flow Makefile fails} -setup {
     }
 } -returnCodes error -match glob -result {no */noflow/Makefile}
 
+# blocks that the flow synthesises through the adder hook
+proc setup {block} {
+    rca16::main [list -dir $::scratch $block]
+    set channel [open [file join $::scratch $block config.mk]]
+    set text [read $channel]
+    close $channel
+    set settings {}
+    foreach {line name value} [regexp -all -inline -line {^export (\w+) = (.*)$} $text] {
+        dict set settings $name $value
+    }
+    return $settings
+}
+
+proc flow_settings {config names} {
+    set flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : "/opt/orfs/flow"}]
+    set output [exec make -s -f [file join $flow Makefile] DESIGN_CONFIG=$config \
+        WORK_HOME=[file join $::scratch work] {*}[lmap name $names {string cat print- $name}] 2>@1]
+    set settings {}
+    foreach name $names {
+        if {![regexp -line "^$name: ?(.*)\$" $output -> value]} {
+            error "no $name line in: $output"
+        }
+        dict set settings $name [string trim $value]
+    }
+    return $settings
+}
+
+test block-4.1 {add16_rtl is synthesised from the RTL through the hook, without dont_touch} -body {
+    set settings [setup add16_rtl]
+    set lefs [lsort [lmap file [dict get $settings ADDITIONAL_LEFS] {file tail $file}]]
+    set views [lsort [glob -tails -directory views/lef hapra_*.lef]]
+    list [dict get $settings DESIGN_NAME] [file tail [dict get $settings VERILOG_FILES]] \
+        [file tail [dict get $settings ADDER_MAP_FILE]] [dict get $settings DONT_USE_CELLS] \
+        [dict get $settings SYNTH_OPERATIONS_ARGS] [expr {$lefs eq $views}] \
+        [lmap name {SYNTH_NETLIST_FILES PRE_FLOORPLAN_TCL SWAP_ARITH_OPERATORS} {dict exists $settings $name}] \
+        [file exists [file join $scratch add16_rtl dont_touch.tcl]] [rca16::least add16_rtl]
+} -result {add16_rtl add16_rtl.v adders.v {hapra_ama1_1 hapra_ama2_1 hapra_ama3_1 hapra_ama4_1 hapra_maji_1} -booth 1 {0 0 0} 0 14}
+
+test block-4.2 {the prefix block keeps the flow's carry map, and the plain block has no hapra line} -body {
+    set prefix [setup add16_rtl_prefix]
+    set plain [setup add16_rtl_plain]
+    list [dict exists $prefix SYNTH_OPERATIONS_ARGS] [dict exists $prefix ADDER_MAP_FILE] \
+        [lsearch -all -inline -regexp [dict keys $plain] {ADDITIONAL|ADDER|DONT_USE|SYNTH_OPERATIONS}] \
+        [rca16::hooked add16_rtl_prefix] [rca16::hooked add16_rtl_plain] [rca16::hooked rca16_exact] \
+        [dict get $plain DESIGN_NAME] [dict get $plain DESIGN_NICKNAME]
+} -result {0 1 {} 1 0 1 add16_rtl add16_rtl_plain}
+
+test block-4.3 {the flow reads the README's lines as it reads add16_rtl's set-up} -body {
+    set channel [open README.md]
+    set text [read $channel]
+    close $channel
+    if {![regexp {\n    HAPRA = [^\n]*\n((?:    [^\n]*\n)+)} $text -> lines]} {
+        error "no HAPRA block in README.md"
+    }
+    set config [file join $scratch readme.mk]
+    set channel [open $config w]
+    puts $channel "HAPRA = [pwd]"
+    puts $channel [regsub -all -line {^    } $lines {}]
+    puts $channel "export DESIGN_NAME = add16_rtl\nexport PLATFORM = ihp-sg13g2"
+    close $channel
+    setup add16_rtl
+    set names {ADDITIONAL_LEFS ADDITIONAL_GDS LIB_FILES SLOW_LIB_FILES ADDER_MAP_FILE DONT_USE_CELLS
+        SYNTH_OPERATIONS_ARGS SWAP_ARITH_OPERATORS FILL_CELLS SYNTH_NETLIST_FILES}
+    set readme [flow_settings $config $names]
+    set written [flow_settings [file join $scratch add16_rtl config.mk] $names]
+    set differ {}
+    foreach name $names {
+        set left [lsort [lmap file [dict get $readme $name] {file tail $file}]]
+        set right [lsort [lmap file [dict get $written $name] {file tail $file}]]
+        if {$left ne $right} {
+            lappend differ $name
+        }
+    }
+    list $differ [llength [dict get $readme ADDITIONAL_LEFS]] [dict get $readme SWAP_ARITH_OPERATORS] \
+        [lsearch -inline -all [dict get $readme DONT_USE_CELLS] hapra_*] [lsearch -all -inline [dict get $readme LIB_FILES] *hapra*]
+} -match glob -result {{} 6 {} {hapra_ama1_1 hapra_ama2_1 hapra_ama3_1 hapra_ama4_1 hapra_maji_1} */views/lib/hapra_tt.lib}
+
 cleanupTests

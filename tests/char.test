@@ -305,4 +305,31 @@ test char-9.3 {one group for each input, output and side state that moves it} -b
     list [regexp -all {internal_power} $text] [regexp -all -inline {when : "[^"]*"} $text]
 } -result {2 {{when : "A"} {when : "!A"} {when : "!B"} {when : "B"}}}
 
+test char-9.4 {each table size gets one template, delay before energy and smallest first} -body {
+    set kit {1e-11 2e-11 3e-11 4e-11 5e-11 6e-11 7e-11}
+    set wide {1e-11 1.5e-11 2e-11 3e-11 4e-11 5e-11 6e-11 6.5e-11 7e-11}
+    set loads {1e-15 2e-15 3e-15 4e-15 5e-15 6e-15 7e-15}
+    set more {1e-15 1.5e-15 2e-15 3e-15 4e-15 5e-15 6e-15 7e-15}
+    set first [dict create arcs [list [dict create slews $wide loads $more] [dict create slews $kit loads $loads]] \
+        powers [list [dict create slews $kit loads $loads]]]
+    set second [dict create arcs [list [dict create slews $wide loads $more] [dict create slews $kit loads $more]] powers {}]
+    set templates [liberty::templates [list $first $second]]
+    list [dict keys $templates] [llength [lindex [dict get $templates delay_9x8] 0]] \
+        [llength [lindex [dict get $templates delay_9x8] 1]]
+} -result {{delay_7x7 delay_7x8 delay_9x8 energy_7x7} 9 8}
+
+test char-9.5 {a table is written under its own template, and the header declares it with its index} -body {
+    set slews {1e-11 2e-11 3e-11}
+    set loads {1e-15 2e-15}
+    set rows {{1e-11 2e-11} {3e-11 4e-11} {5e-11 6e-11}}
+    set arc [dict create input A output Y sense negative_unate when "" slews $slews loads $loads \
+        cell_rise $rows rise_transition $rows cell_fall $rows fall_transition $rows]
+    set cell [dict create name x area 1 footprint x leakage {{A 1e-12}} inputs {} outputs {Y !A} \
+        min_load 1e-15 max_load 3e-13 arcs [list $arc] powers {}]
+    set header [join [liberty::header x {vdd 1.2 temp 25 model mos_tt} $slews 0 [liberty::templates [list $cell]]] \n]
+    set body [join [liberty::cell $cell] \n]
+    list [regexp -all -inline {lu_table_template \([^)]*\)} $header] [regexp -all {power_lut_template} $header] \
+        [regexp -all {\(delay_3x2\) \{} $body] [regexp {delay_3x2\) \{\s+variable_1 : input_net_transition;\s+variable_2 : total_output_net_capacitance;\s+index_1 \("0.01, 0.02, 0.03"\);\s+index_2 \("0.001, 0.002"\);} $header]
+} -result {{{lu_table_template (delay_3x2)}} 0 4 1}
+
 cleanupTests

@@ -242,5 +242,15 @@ test icarus-7.1 {the bench on rca16_ama2_k4 with kit cells of a routed netlist} 
     "icarus: 1 block, seed 1, * s"
     ""} \n]
 
+# the module that the testbench instantiates
+test icarus-8.1 {the one module of a netlist names the design, whatever the block} -body {
+    icarus::module [scratch one.v "// routed\nmodule add16_rtl (clk);\n  input clk;\nendmodule\n"]
+} -result add16_rtl
+
+test icarus-8.2 {a netlist of two modules or of none fails} -body {
+    list [catch {icarus::module [scratch two.v "module a (x);\nendmodule\nmodule b (y);\nendmodule\n"]} first] $first \
+        [catch {icarus::module [scratch none.v "// empty\n"]} second] $second
+} -match glob -result {1 {*/two.v holds 2 modules, one expected} 1 {*/none.v holds 0 modules, one expected}}
+
 file delete -force $scratch
 cleanupTests

@@ -70,4 +70,93 @@ test liberty-3.3 {a table with fewer rows than its index is an error} -body {
     libertyread::lookup $table 0.1 1
 } -returnCodes error -match glob -result {*table is 1 by 2, its index 2 by 2*}
 
+# the writer declares each table under a template of its own size (ABC asserts on any other)
+proc read_library {file} {
+    set channel [open $file]
+    set library [lindex [libertyread::parse [read $channel]] 0]
+    close $channel
+    return $library
+}
+
+proc cell_of {library name} {
+    foreach cell [libertyread::children $library cell] {
+        if {[dict get $cell args] eq $name} {
+            return $cell
+        }
+    }
+    error "no cell $name"
+}
+
+# every table below a group, in order: path, template, index_1, index_2 and values
+proc tables {group path} {
+    set found {}
+    foreach child [dict get $group children] {
+        if {[dict get $child kind] ne "group"} continue
+        set name [dict get $child name]
+        set here [concat $path [list $name [libertyread::attribute $child related_pin] [libertyread::attribute $child when]]]
+        if {$name in {cell_rise rise_transition cell_fall fall_transition rise_power fall_power}} {
+            set values {}
+            foreach item [dict get $child children] {
+                if {[dict get $item kind] eq "attribute" && [dict get $item name] eq "values"} {
+                    set values [dict get $item values]
+                }
+            }
+            lappend found [list $here [dict get $child args] [libertyread::attribute $child index_1] \
+                [libertyread::attribute $child index_2] $values]
+        } else {
+            lappend found {*}[tables $child [concat $path [list $name [dict get $child args]]]]
+        }
+    }
+    return $found
+}
+
+test liberty-4.1 {hapra_maji_1 of the committed tt Liberty holds the old writer's tables value for value} -body {
+    set old [tables [cell_of [read_library tests/cases/liberty_maji_7x7.lib] hapra_maji_1] {}]
+    set new [tables [cell_of [read_library views/lib/hapra_tt.lib] hapra_maji_1] {}]
+    set differ {}
+    foreach before $old after $new {
+        if {[lreplace $before 1 1] ne [lreplace $after 1 1]} {
+            lappend differ [lindex $before 0]
+        }
+    }
+    list [llength $old] [llength $new] [lsort -unique [lmap table $old {lindex $table 1}]] \
+        [lsort -unique [lmap table $new {lindex $table 1}]] $differ
+} -result {24 24 {delay_7x7 energy_7x7} {delay_10x8 delay_9x8 energy_7x7} {}}
+
+test liberty-4.2 {every table of the committed files is under a template of its size, declared once} -body {
+    set wrong {}
+    foreach file {views/lib/hapra_tt.lib views/lib/hapra_ss.lib} {
+        set library [read_library $file]
+        set declared {}
+        foreach kind {lu_table_template power_lut_template} {
+            foreach template [libertyread::children $library $kind] {
+                set name [dict get $template args]
+                if {[dict exists $declared $name]} {
+                    lappend wrong "$file: $name declared twice"
+                }
+                dict set declared $name [list [llength [split [libertyread::attribute $template index_1] ,]] \
+                    [llength [split [libertyread::attribute $template index_2] ,]]]
+            }
+        }
+        set used {}
+        foreach table [tables $library {}] {
+            lassign $table path template first second
+            set size [list [llength [split $first ,]] [llength [split $second ,]]]
+            if {![regexp {^(delay|energy)_([0-9]+)x([0-9]+)$} $template -> kind rows columns]
+                    || $size ne [list $rows $columns]} {
+                lappend wrong "$file: $template over a table of [join $size x]"
+            } elseif {![dict exists $declared $template] || [dict get $declared $template] ne $size} {
+                lappend wrong "$file: $template is not declared at its size"
+            }
+            dict set used $template 1
+        }
+        foreach name [dict keys $declared] {
+            if {![dict exists $used $name]} {
+                lappend wrong "$file: $name is declared and never used"
+            }
+        }
+    }
+    set wrong
+} -result {}
+
 cleanupTests

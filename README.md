@@ -20,9 +20,11 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
 ## Use
 
     make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss), Verilog and the routed blocks under build/
-    make test    # unit tests, make, the pin-access run and the Metal2 blockage, then signoff run signoff/hapra.toml beside the Icarus bench and the CI study
+    make test    # unit tests, make, the pin-access run, the Metal2 blockage and the ABC read, then signoff run signoff/hapra.toml beside the Icarus bench and the CI study
     make metal2  # Metal2 blockage of every built cell, from its LEF (check/metal2.tcl)
     make study   # every study block at tt, ss and ff, and doc/study.rst (about an hour on 8 cores)
+    make abc     # each Liberty mapped by Yosys and ABC beside the kit's typical Liberty
+    make adder-hook  # add16_rtl again with the flow's Kogge-Stone carry map, with and without the hook
 
 model/reference.py holds the intended function of every cell and of the 16-bit ripple-carry blocks, written from the papers' truth tables alone. The project's tests and benches compare against it, and its command line serves them.
 
@@ -32,7 +34,7 @@ model/reference.py holds the intended function of every cell and of the 16-bit r
     python3 model/reference.py mae rca16_ama2_k4                 # every case of the approximate low-order bits
     python3 model/reference.py cases 4                           # every pair of the 4 low-order bits, upper bits 0
 
-A block is named as the block writer names it (rca16_exact, rca16_kit, rca16_VARIANT_kK or hapra_library).
+A block is named as the block writer names it (rca16_exact, rca16_kit, rca16_VARIANT_kK, hapra_library or the add16_rtl blocks).
 
 The truth bench, bench/truth.tcl, is run by signoff as one [[bench]] for each built cell, at tt and ss, on the netlist that `signoff extract` writes. Rows are numbered in binary with the first input most significant. The inputs are driven through a sequence in which every ordered pair of rows occurs as two consecutive steps, which reaches each row from every row, itself included. The sequence takes each row i in turn, followed by the pair i, j for every j above i, and is closed by row 0 (65 steps for three inputs, 17 for two). Each step lasts 2 ns with 100 ps ramps and 5 fF on each output, and every output and the supply are sampled 100 ps before the next step starts. A sample reads as 1 at or above 90% of vdd, as 0 at or below 10%, and as X in between. A row takes the level that every step landing on it reads, and reads X when any of those steps reads X or two of them disagree. This catches an output that no device drives in some row, because such an output keeps the level of the row before. An X differs from every reference value, and the row is named on stderr with the rows before it and the voltages read after each. The bench prints these figures.
 
@@ -54,9 +56,11 @@ The characteriser, char/characterise.tcl, writes build/lib/hapra_tt.lib and buil
 | tt | mos_tt of cornerMOSlv | 1.20 V | 25 C |
 | ss | mos_ss of cornerMOSlv | 1.08 V | 125 C |
 
-Tables are 7 by 7 on the kit's index values: input transition 18.6 ps to 2.51 ns, and load 1 to 300 fF (1 to 600 fF for a cell of drive 2). A point is added halfway into an interval where a table bends sharply, that is, where the straight line between two points misses the parabola through them and a neighbour by more than 2.5% and 1 ps at the interval's middle. Every table of one input takes the points added for any of them, so a table can be 9 by 8. Delays are taken at 50% and slews from 20% to 80% of vdd, and the input is a straight ramp whose 20 to 80% time is the table's transition. Each output of each input has one timing arc for each unate sense, with a `when` that lists the side states giving that sense. Every arc holds, at each grid point, the slowest of the side states that were swept for it. These states are chosen from a screen of every side state at the four corners of the table: the slowest at each corner, and any state within 2% or 0.5 ps of it in delay whose output slew differs from the slowest's by more than 2% and 0.5 ps. Each output has one internal_power group for each input and side state that moves it, with a `when` that names the state, as the kit writes them for sg13g2_xor2_1, so every side state is swept over the grid on both edges. The energy tables stay on the kit's 7 by 7 grid, and only the states and edges that some timing table holds are run at the points added for bends. Its rise_power and fall_power are the energies of the input edges that make the output rise and fall. The internal energy of an edge is the supply energy from the start of the ramp to the end of the point's window, less the leakage of the state after the edge over that window and the load's C V^2 for every output that rises, and it is shared equally by the outputs that the edge moves (A of hapra_ama4_1 moves S and CO under B=0 CI=1). All outputs carry the point's load. The supply and input charges are the trapezoid over ngspice's own time points (its `integ` function), because `meas tran ... integ` read 0.15% low at a 15 ps print step. Input edges that move no output have no energy in the Liberty, as in the kit. Pin capacitance is the input's charge over the swing at 18.6 ps and 1 fF, averaged over its side states, and leakage is written for every input state.
+Tables are 7 by 7 on the kit's index values: input transition 18.6 ps to 2.51 ns, and load 1 to 300 fF (1 to 600 fF for a cell of drive 2). A point is added halfway into an interval where a table bends sharply, that is, where the straight line between two points misses the parabola through them and a neighbour by more than 2.5% and 1 ps at the interval's middle. Every table of one input takes the points added for any of them, so a table can be 9 by 8. Each table is declared under a template of its own size (delay_9x8, for example), and the header declares each template once with the index of the first table of that size. ABC, which Yosys calls with the Liberty in every synthesis, stops on an assertion when a table's index differs in size from its template's, although OpenSTA and signoff accept either form. Delays are taken at 50% and slews from 20% to 80% of vdd, and the input is a straight ramp whose 20 to 80% time is the table's transition. Each output of each input has one timing arc for each unate sense, with a `when` that lists the side states giving that sense. Every arc holds, at each grid point, the slowest of the side states that were swept for it. These states are chosen from a screen of every side state at the four corners of the table: the slowest at each corner, and any state within 2% or 0.5 ps of it in delay whose output slew differs from the slowest's by more than 2% and 0.5 ps. Each output has one internal_power group for each input and side state that moves it, with a `when` that names the state, as the kit writes them for sg13g2_xor2_1, so every side state is swept over the grid on both edges. The energy tables stay on the kit's 7 by 7 grid, and only the states and edges that some timing table holds are run at the points added for bends. Its rise_power and fall_power are the energies of the input edges that make the output rise and fall. The internal energy of an edge is the supply energy from the start of the ramp to the end of the point's window, less the leakage of the state after the edge over that window and the load's C V^2 for every output that rises, and it is shared equally by the outputs that the edge moves (A of hapra_ama4_1 moves S and CO under B=0 CI=1). All outputs carry the point's load. The supply and input charges are the trapezoid over ngspice's own time points (its `integ` function), because `meas tran ... integ` read 0.15% low at a 15 ps print step. Input edges that move no output have no energy in the Liberty, as in the kit. Pin capacitance is the input's charge over the swing at 18.6 ps and 1 fF, averaged over its side states, and leakage is written for every input state.
 
 Each run folder under build/char holds its own .spiceinit, which sets num_threads=1 and loads the four ihp-sg13g2 OSDI models by full path. A run covers one input under one side state and loops over its points in one ngspice process. Each point stops once the outputs have settled, by a window taken from the screen, and a point whose outputs end more than 2% of vdd from their rails fails the run. The print step, which also bounds ngspice's internal step, is a tenth of the fastest output slew expected at the point, from 1 to 40 ps. Runs share the cores (`nproc` workers), and the characteriser prints the runs and their time in core-minutes. A failed ngspice run, a garbled or missing result, a measure that failed (an output that never crosses a threshold), an input ramp that ends more than 1 mV from its rail and an output that ends short of its rail make the characteriser exit non-zero with no Liberty.
+
+`make abc`, which `make test` runs, maps a small registered adder (tests/cases/abc_design.v) with each built Liberty beside the kit's typical one, as the flow's synthesis reads them: Yosys maps the flip-flops with `dfflibmap` on the kit's file and the logic with `abc -liberty` on both files, with the flow's ABC script (abc_speed.script) and the platform's driver and load (ABC_DRIVER_CELL, ABC_LOAD_IN_FF). The merged SCL cache goes into the run folder, so a file is always converted afresh. check/abc.tcl fails on a Yosys error, an ABC assertion, a merged SCL conversion that falls back to the Liberty, a template that ABC cannot find, a netlist that is not fully mapped, and an ABC pass that takes no cell of the file under test. ABC takes hapra_maji_1 for the carry when nothing marks it dont_use, so that cell is the proof that the file was read. tests/cases/abc_oversize.lib, one table of 3 by 2 under a 2 by 2 template, must stop ABC on its assertion (test abc-1.2), and tests/cases/abc_sized.lib, the same table under a template of its size, must map (test abc-1.3).
 
 The Liberty header names the corner and holds a digest of the extracted netlists, the characteriser's sources, the kit's model and OSDI files and the ngspice version. gen/verilog.tcl writes a specify block into each module, whose delays are the cell_rise and cell_fall of each arc in build/lib/hapra_tt.lib at 18.6 ps and 6 fF.
 
@@ -99,7 +103,7 @@ The block writer, block/rca16.tcl, writes a registered 16-bit ripple-carry adder
 
 The carry pins of rca16_kit are the faster ones, which a mapper would give a late carry. The majority full adder of hapra_library takes CO from the first inverting majority through an inverter, and S = !maj(CO, !maj(A, B, !CI), !CI).
 
-`make route` places and routes hapra_library, rca16_exact, rca16_kit and the k = 8 blocks with OpenROAD-flow-scripts on its ihp-sg13g2 platform ($FLOW_HOME, /opt/orfs/flow by default). block/route.tcl starts every flow at once, each in build/flow/BLOCK with a whole share of the cores (`nproc` over the number of blocks, rounded up), and prints each block's time in core-minutes. Another list of blocks can be given (`make route ROUTED="rca16_ama2_k4 rca16_ama4_k4"`). Each block is run by one `make finish` of the flow, because with SYNTH_NETLIST_FILES the flow writes no canonical RTLIL and every later call would start again from synthesis.
+`make route` places and routes hapra_library, rca16_exact, rca16_kit, the k = 8 blocks and add16_rtl (section Adder hook) with OpenROAD-flow-scripts on its ihp-sg13g2 platform ($FLOW_HOME, /opt/orfs/flow by default). block/route.tcl starts every flow at once, each in build/flow/BLOCK with a whole share of the cores (`nproc` over the number of blocks, rounded up), and prints each block's time in core-minutes. Another list of blocks can be given (`make route ROUTED="rca16_ama2_k4 rca16_ama4_k4"`). Each block is run by one `make finish` of the flow, because with SYNTH_NETLIST_FILES the flow writes no canonical RTLIL and every later call would start again from synthesis.
 
 | setting | value |
 |---|---|
@@ -114,9 +118,34 @@ The carry pins of rca16_kit are the faster ones, which a mapper would give a lat
 
 The platform builds LIB_FILES from its typical files alone and leaves ADDITIONAL_LIBS out, so OpenROAD would time nothing through the adder if the Liberty came in there. Test block-2.1 reads `make print-LIB_FILES` for hapra_tt.lib. The Liberty gives each family one footprint, so the resizer may swap drives. dont_touch.tcl therefore marks every adderN instance and the carry and sum nets dont_touch before the floorplan. It joins VDD and VSS first, because the flow's global_connect skips dont_touch instances (ODB-0383) and the routed block would otherwise leave every adder's supplies open. After each flow, check/cells.tcl holds the routed netlist (6_final.v) to the written one: every adder instance must be there with its master, no other instance may be named adderN, and the count of each hapra cell must match. Flip-flops, buffers and inverters that the flow adds outside the adders are its own. signoff's routed check judges hapra_library: it must use every cell of the library as now drawn and pass the kit's DRC and LVS.
 
+## Adder hook
+
+A user's RTL reaches hapra_mafa_1 through the flow's own adder hook. The flow's synthesis runs Yosys's extract_fa and then the techmap named by ADDER_MAP_FILE. flow/adders.v is that techmap for the ihp-sg13g2 platform, which ships none because the kit has no full adder. Each $fa bit with three live inputs becomes hapra_mafa_1 (A, B and C on A, B and CI). A bit with a constant input stays generic logic (a majority and an XOR of three) for ABC, because hapra_ha_1 is not drawn yet. These lines in a design's config.mk bring the library in, with HAPRA set to the hapra checkout after `make layout`, which writes the GDS under build/gds:
+
+    HAPRA = /path/to/hapra
+    HAPRA_CELLS = hapra_mafa_1 hapra_maji_1 hapra_ama2_1 hapra_ama4_1 hapra_ama1_1 hapra_ama3_1
+    export ADDITIONAL_LEFS = $(foreach cell,$(HAPRA_CELLS),$(HAPRA)/views/lef/$(cell).lef)
+    export ADDITIONAL_GDS = $(foreach cell,$(HAPRA_CELLS),$(HAPRA)/build/gds/$(cell).gds)
+    export ADDITIONAL_TYP_LIBS = $(HAPRA)/views/lib/hapra_tt.lib
+    export ADDITIONAL_SLOW_LIBS = $(HAPRA)/views/lib/hapra_ss.lib
+    export ADDER_MAP_FILE = $(HAPRA)/flow/adders.v
+    export DONT_USE_CELLS = hapra_ama1_1 hapra_ama2_1 hapra_ama3_1 hapra_ama4_1 hapra_maji_1
+    export SYNTH_OPERATIONS_ARGS = -booth
+    export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
+
+The platform adds its own cells to DONT_USE_CELLS. The approximate cells are named there because no mapper should pick them on its own, and hapra_maji_1 because ABC otherwise takes it for plain logic (it did for every carry of tests/cases/abc_design.v). ADDITIONAL_FAST_LIBS is added once `make corners` writes hapra_ff.lib. SWAP_ARITH_OPERATORS must stay unset.
+
+SYNTH_OPERATIONS_ARGS decides how many bits reach the hook. Unless it is set, the flow's synthesis adds a Kogge-Stone carry map (lcu_kogge_stone.v) before extract_fa runs, and only 9 of the 16 bits of `a + b + ci` keep three live inputs, the rest of the prefix tree having constant inputs. Set to `-booth`, which also gives multipliers full-adder trees, it leaves the carry to ripple through 16 full adders, each taking the carry of the bit below on CI (test hook-1.1). A user who wants the prefix adder keeps the flow's default and gets 9 hapra_mafa_1 (test hook-1.2).
+
+tests/cases/add16_rtl.v is a registered 16-bit adder written as `{co, s} = a + b + ci`, with the ports and registers of the rca16 blocks. The block writer sets it up with the lines above (build/lef and build/lib in place of views/, the same files after `make views`) and without SYNTH_NETLIST_FILES or dont_touch, so the flow synthesises it, and `make` places and routes it as add16_rtl. After the flow, check/rtl.tcl counts the hapra cells of the routed netlist and fails below 14 hapra_mafa_1, check/supplies.tcl reads the routed database in OpenROAD and fails unless every hapra instance has VDD on a power net and VSS on a ground net, and the Icarus bench simulates the routed netlist against `model/reference.py histogram add16_rtl 10000 1` (one bin, error 0). `make adder-hook` routes the same RTL with the flow's default SYNTH_OPERATIONS_ARGS, with the hook (add16_rtl_prefix) and without any hapra line (add16_rtl_plain).
+
+FIGURES_TABLE
+
+tests/hook.test runs the adder steps of the flow's synthesis (synth, extract_fa, the techmap and the generic techmap) in Yosys on small combinational designs, and proves each mapped netlist equal to its RTL with `sat` over the hapra Verilog models. Copies of flow/adders.v with S and CO swapped, with a wrong generic carry and without the constant guard fail (tests hook-2.1 to 2.3).
+
 ## Icarus bench
 
-The Icarus bench, bench/icarus.tcl, simulates the registered 16-bit blocks in Icarus Verilog and holds their errors to model/reference.py. `make icarus` writes the structural netlists with block/rca16.tcl (build/block/BLOCK/BLOCK.v) and runs the bench on every block of the table above. `make icarus-routed` runs it on the routed netlist of hapra_library (build/flow/hapra_library/results/ihp-sg13g2/hapra_library/base/6_final.v), with the run folder under build/icarus/routed. The kit's Verilog also serves the buffer, antenna and fill cells that the flow adds. `make test` runs both while signoff runs.
+The Icarus bench, bench/icarus.tcl, simulates the registered 16-bit blocks in Icarus Verilog and holds their errors to model/reference.py. `make icarus` writes the structural netlists with block/rca16.tcl (build/block/BLOCK/BLOCK.v) and runs the bench on every block of the table above. `make icarus-routed` runs it on the routed netlists of hapra_library and add16_rtl (build/flow/BLOCK/results/ihp-sg13g2/BLOCK/base/6_final.v), with the run folders under build/icarus/routed. The testbench instantiates the netlist's one module, which the flow names after the design (add16_rtl for the three synthesised blocks). The kit's Verilog also serves the buffer, antenna and fill cells that the flow adds. `make test` runs both while signoff runs.
 
 Each netlist is compiled with views/verilog/hapra.v and the kit's sg13g2_stdcell.v and sg13g2_udp.v, and simulated without delays. Icarus 12 leaves the delayed nets of the kit's $setuphold undriven, so its flip-flops read x, and the bench stops when iverilog or vvp is older than 13. The testbench is written into the block's run folder under build/icarus. It resets the block, applies the pairs of `model/reference.py pairs 10000 1` one a clock cycle on the falling edge, and writes a, b, ci, s and co of each pair after the second rising edge, once the pair has passed the input and output registers. The signed error of a pair is the simulated {co, s} less a + b + ci. The histogram of these errors must equal `model/reference.py histogram BLOCK 10000 1` in every bin. `--seed` gives another seed, and `--netlist` simulates another netlist of one block.
 
@@ -187,6 +216,7 @@ Each run keeps its folder under build/study/CORNER/BLOCK/VECTOR with its deck, l
 | OpenROAD with OpenROAD-flow-scripts' ihp-sg13g2 platform | pin access of every built cell (check/access.tcl, in `make test`), and placement and routing of the blocks (block/route.tcl, in `make`). A warning from OpenROAD's LEF parser fails the pin-access run. |
 | ngspice 45 | the characteriser (char/), and run by signoff |
 | OpenSTA (sta) | second source of the study's delay on the routed rca16_exact (study/opensta.tcl) |
+| Yosys with ABC | the flow's synthesis of add16_rtl, check/abc.tcl (`make abc`) and the proofs of flow/adders.v (tests/hook.test) |
 | Icarus Verilog 13 | compile check of the Verilog models in `make test`, and the Icarus bench of the 16-bit blocks (bench/icarus.tcl, `make icarus`) |
 | tclsh 8.6 with tcltest | generators, project checks and their tests |
 | Python 3.11 with pytest | the reference model and its tests (model/, in `make unit`) |
@@ -205,7 +235,8 @@ The kit is read from $PDK_ROOT/ihp-sg13g2. The Makefile and .ci/run export PDK=i
 | gen/ | writers of the layout (cell.tcl, leaf.tcl, paint.tcl, magic.tcl), LEF, CDL and Verilog, and the Liberty reader of the Verilog writer |
 | char/ | characteriser: arcs from the function, ngspice decks and their measurements, Liberty writer |
 | block/ | block writer (rca16.tcl) and the flow driver (route.tcl) |
-| check/ | switch-level check of the topology table, pin-access run of the LEF in OpenROAD, adder cells of a routed block |
+| flow/ | adders.v, the flow's ADDER_MAP_FILE |
+| check/ | switch-level check of the topology table, pin-access run of the LEF in OpenROAD, Metal2 blockage, the ABC read of the Liberty, adder cells, hapra count and supplies of a routed block |
 | bench/ | truth and energy benches, run by signoff on the extracted netlists, and the Icarus bench of the blocks |
 | study/ | transient study of the blocks, its statistics, second sources and report (doc/study.rst) |
 | model/ | reference.py, the intended function of every cell and block, and its pytest tests |
