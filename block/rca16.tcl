@@ -36,10 +36,13 @@ proc rca16::synthesised {block} {
     dict exists $rtl $block
 }
 
-# whether a block holds hapra cells: every written block, and a synthesised one with the hook
+# whether a block holds hapra cells: a written one that names any, and a synthesised one with the hook
 proc rca16::hooked {block} {
     variable rtl
-    expr {![dict exists $rtl $block] || [dict get $rtl $block hook]}
+    if {[dict exists $rtl $block]} {
+        return [dict get $rtl $block hook]
+    }
+    expr {[llength [cells $block]] > 0}
 }
 
 # least count of hapra_mafa_1 in the routed netlist of a synthesised block

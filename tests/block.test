@@ -258,14 +258,14 @@ test block-4.1 {add16_rtl is synthesised from the RTL through the hook, without 
         [file exists [file join $scratch add16_rtl dont_touch.tcl]] [rca16::least add16_rtl]
 } -result {add16_rtl add16_rtl.v adders.v {hapra_ama1_1 hapra_ama2_1 hapra_ama3_1 hapra_ama4_1 hapra_maji_1} -booth 1 {0 0 0} 0 14}
 
-test block-4.2 {the prefix block keeps the flow's carry map, and the plain block has no hapra line} -body {
+test block-4.2 {the prefix block keeps the flow's carry map, the plain block has no hapra line, and neither it nor rca16_kit has its supplies checked} -body {
     set prefix [setup add16_rtl_prefix]
     set plain [setup add16_rtl_plain]
     list [dict exists $prefix SYNTH_OPERATIONS_ARGS] [dict exists $prefix ADDER_MAP_FILE] \
         [lsearch -all -inline -regexp [dict keys $plain] {ADDITIONAL|ADDER|DONT_USE|SYNTH_OPERATIONS}] \
-        [rca16::hooked add16_rtl_prefix] [rca16::hooked add16_rtl_plain] [rca16::hooked rca16_exact] \
+        [lmap block {add16_rtl_prefix add16_rtl_plain rca16_exact rca16_kit} {rca16::hooked $block}] \
         [dict get $plain DESIGN_NAME] [dict get $plain DESIGN_NICKNAME]
-} -result {0 1 {} 1 0 1 add16_rtl add16_rtl_plain}
+} -result {0 1 {} {1 0 1 0} add16_rtl add16_rtl_plain}
 
 test block-4.3 {the flow reads the README's lines as it reads add16_rtl's set-up} -body {
     set channel [open README.md]
