@@ -219,7 +219,7 @@ The review of the third amendments found S1 in the adder hook. A preview of the 
      - serious
      - The RTL test asked for at least 14 hapra_mafa_1 in a routed 16-bit ``a + b + ci``, but the flow's default synthesis adds a Kogge-Stone carry map before extract_fa runs, and only 9 of the full adders found keep three live inputs.
      - The README lines and the RTL test set SYNTH_OPERATIONS_ARGS to ``-booth``, without that map, and leave SWAP_ARITH_OPERATORS unset, and the README says what the flow's default gives.
-     - S1_COVERED
+     - block/rca16.tcl writes add16_rtl with SYNTH_OPERATIONS_ARGS = -booth and without SWAP_ARITH_OPERATORS, and test block-4.3 reads the README's lines through the flow's make and finds the same settings. Test hook-1.1 maps a 16-bit ``a + b + ci`` through the flow's adder steps in Yosys with ``-booth`` and finds 16 hapra_mafa_1, each on the carry of the bit below, and test hook-1.2 finds 9 with the flow's Kogge-Stone carry map. ``make`` routes add16_rtl and fails below 14 hapra_mafa_1 (check/rtl.tcl). In ``make`` at commit e865fcd it held 16, with 4066.1 um^2 and 2.102 ns of slack, and the flow's default gave 9 in add16_rtl_prefix (``make adder-hook`` at commit fada29f). The README gives both.
    * - S9
      - serious
      - A vector of a routed 16-bit block costs about 8 core-seconds at tt and 12 at ss, so 500 vectors at three corners on ten blocks need about 37 core-hours. The kit block was a sixth slower and costlier extracted than from its schematic, and a pulse that grazes 50% counted at a 2 ps step and not at 10 ps.

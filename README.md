@@ -139,7 +139,15 @@ SYNTH_OPERATIONS_ARGS decides how many bits reach the hook. Unless it is set, th
 
 tests/cases/add16_rtl.v is a registered 16-bit adder written as `{co, s} = a + b + ci`, with the ports and registers of the rca16 blocks. The block writer sets it up with the lines above (build/lef and build/lib in place of views/, the same files after `make views`) and without SYNTH_NETLIST_FILES or dont_touch, so the flow synthesises it, and `make` places and routes it as add16_rtl. After the flow, check/rtl.tcl counts the hapra cells of the routed netlist and fails below 14 hapra_mafa_1, check/supplies.tcl reads the routed database in OpenROAD and fails unless every hapra instance has VDD on a power net and VSS on a ground net, and the Icarus bench simulates the routed netlist against `model/reference.py histogram add16_rtl 10000 1` (one bin, error 0). `make adder-hook` routes the same RTL with the flow's default SYNTH_OPERATIONS_ARGS, with the hook (add16_rtl_prefix) and without any hapra line (add16_rtl_plain).
 
-FIGURES_TABLE
+The three blocks were routed on the same 140 um die with the 5 ns clock of the rca16 blocks. Area is the flow's standard-cell area without fill (finish__design__instance__area__stdcell of 6_report.json), which holds the 50 flip-flops (2449.4 um^2) and the buffers and delay cells that the flow adds. Slack is the flow's worst setup slack, on its typical Liberty files (LIB_FILES).
+
+| block | SYNTH_OPERATIONS_ARGS | hook | hapra_mafa_1 | area (um^2) | worst setup slack (ns) |
+|---|---|---|---|---|---|
+| add16_rtl | -booth | yes | 16 | 4066.1 | 2.102 |
+| add16_rtl_prefix | the flow's default | yes | 9 | 4592.2 | 2.748 |
+| add16_rtl_plain | the flow's default | no | 0 | 5005.9 | 3.423 |
+
+add16_rtl comes from `make` at commit e865fcd, and the other two from the route step of `make adder-hook` (`tclsh block/route.tcl add16_rtl_prefix add16_rtl_plain`) at commit fada29f on the same build. Each of the three routed netlists gave one bin of error 0 in the Icarus bench. The rippling adder of hapra_mafa_1 is 940 um^2 smaller than the flow's own prefix adder in kit gates and 1.3 ns slower, which the 5 ns clock absorbs.
 
 tests/hook.test runs the adder steps of the flow's synthesis (synth, extract_fa, the techmap and the generic techmap) in Yosys on small combinational designs, and proves each mapped netlist equal to its RTL with `sat` over the hapra Verilog models. Copies of flow/adders.v with S and CO swapped, with a wrong generic carry and without the constant guard fail (tests hook-2.1 to 2.3).
 
