@@ -39,7 +39,7 @@ Findings of the design review
      - serious
      - The first CI plan took 64 to 72 minutes on 8 cores and up to 199 on 2.
      - Only hapra_library and the CI study blocks are routed, Icarus runs on structural netlists, the CI study has 20 vectors at tt, and signoff runs beside the study.
-     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. With six cells and seven routed blocks the CI run of commit 7722e57 printed 951 s on 8 cores: characterisation 210 s (27.5 core-minutes), routing 343 s (41.8 core-minutes, seven flows on 2 threads each), pin access 176 s on 8 threads (about 23 core-minutes), and the Icarus bench 43.7 s for the eleven structural netlists and 4.7 s for the routed hapra_library. CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f and 951 s for commit 7722e57 with six cells and seven routed blocks (characterisation 27.5 core-minutes, routing 41.8, pin access about 23). The study is timed in CI: on a clean clone of commit fe4f7ae confined to 2 cores with ``taskset -c 0,1`` and an empty HOME, while ``make study`` ran on the other six, ``make test`` took 2797 s and passed. Of that, the characterisation took 527 s (17.4 core-minutes), the routing of seven blocks 962 s (32.0 core-minutes), the pin-access run 568 s on 2 threads, the Icarus bench 48 s, and the CI study 557 s (137 runs, 18.4 core-minutes) beside ``signoff run``.
+     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. With six cells and seven routed blocks the CI run of commit 7722e57 printed 951 s on 8 cores: characterisation 210 s (27.5 core-minutes), routing 343 s (41.8 core-minutes, seven flows on 2 threads each), pin access 176 s on 8 threads (about 23 core-minutes), and the Icarus bench 43.7 s for the eleven structural netlists and 4.7 s for the routed hapra_library. The study is timed in CI: on a clean clone of commit fe4f7ae confined to 2 cores with ``taskset -c 0,1`` and an empty HOME, while ``make study`` ran on the other six, ``make test`` took 2797 s and passed. Of that, the characterisation took 527 s (17.4 core-minutes), the routing of seven blocks 962 s (32.0 core-minutes), the pin-access run 568 s on 2 threads, the Icarus bench 48 s, and the CI study 557 s (137 runs, 18.4 core-minutes) beside ``signoff run``. With add16_rtl routed as an eighth block, the CI run of commit 14666c8 printed 975 s on 8 cores (routing 363 s, 42.8 core-minutes, one thread a flow), and the same commit confined to 2 cores with ``taskset -c 0,1`` printed 3402 s, within the 60 minutes with 198 s to spare. Of that, the routing took 1238 s (40.7 core-minutes) and the CI study 710 s (23.4 core-minutes).
    * - R6
      - serious
      - With an empty HOME no .spiceinit is read and the kit's models fail to load. The kit's own .spiceinit finds the OSDI files through $PDK, which names another kit on these machines.
@@ -199,7 +199,7 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
      - minor
      - With four approximate variants built, CI routes hapra_library and six study blocks, not five, so the routing budget was short by about a minute on 8 cores.
      - The budget counts seven routed blocks at 6 to 9 core-minutes each.
-     - CI routes hapra_library and the k = 8 blocks of every built approximate variant with rca16_exact and rca16_kit, seven blocks with approximations 1 to 4 built. In the CI run of commit 7722e57 they took 5.3 to 6.7 core-minutes each, inside the 6 to 9 of the budget or under it, and 41.8 core-minutes in all against the 60 of the budget's routing row.
+     - CI routes hapra_library and the k = 8 blocks of every built approximate variant with rca16_exact and rca16_kit, seven blocks with approximations 1 to 4 built. In the CI run of commit 7722e57 they took 5.3 to 6.7 core-minutes each, inside the 6 to 9 of the budget or under it, and 41.8 core-minutes in all against the 60 of the budget's routing row. add16_rtl, the RTL block of the adder hook, is the eighth. In the CI run of commit 14666c8 it took 6.0 core-minutes and the eight blocks 42.8 in all.
 
 Review of the study amendment
 -----------------------------
