@@ -94,17 +94,16 @@ abc: lib
 icarus: blocks
 	tclsh bench/icarus.tcl $(BLOCKS)
 
+ICARUS_ROUTED := hapra_library $(RTL)
 icarus-routed:
-	@status=0; for block in hapra_library $(RTL); do \
+	@status=0; for block in $(ICARUS_ROUTED); do \
 		tclsh bench/icarus.tcl --dir build/icarus/routed --netlist build/flow/$$block/results/ihp-sg13g2/$$block/base/6_final.v $$block || status=1; \
 	done; exit $$status
 
 # the RTL with the flow's Kogge-Stone carry map, with and without the hook, beside add16_rtl of make
 adder-hook: all
 	tclsh block/route.tcl $(RTL_COMPARED)
-	@status=0; for block in $(RTL_COMPARED); do \
-		tclsh bench/icarus.tcl --dir build/icarus/routed --netlist build/flow/$$block/results/ihp-sg13g2/$$block/base/6_final.v $$block || status=1; \
-	done; exit $$status
+	@$(MAKE) --no-print-directory icarus-routed ICARUS_ROUTED="$(RTL_COMPARED)"
 
 signoff:
 	signoff run signoff/hapra.toml

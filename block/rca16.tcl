@@ -184,25 +184,13 @@ proc rca16::cells {block} {
     return [lsort -unique $cells]
 }
 
-proc rca16::config {block folder} {
+# hapra LEF, GDS and Liberty of the given cells, as build/ holds them
+proc rca16::hapra_lines {cells} {
     variable root
-    variable die
-    variable core
     set build [file join $root build]
-    set lefs {}
-    set gds {}
-    foreach cell [cells $block] {
-        lappend lefs [file join $build lef $cell.lef]
-        lappend gds [file join $build gds $cell.gds]
-    }
-    set lines [list "# written by block/rca16.tcl" \
-        "export DESIGN_NAME = $block" \
-        "export DESIGN_NICKNAME = $block" \
-        "export PLATFORM = ihp-sg13g2" "" \
-        "export SYNTH_NETLIST_FILES = [file join $folder $block.v]" \
-        "export SDC_FILE = [file join $folder $block.sdc]" "" \
-        "export ADDITIONAL_LEFS = [join $lefs]" \
-        "export ADDITIONAL_GDS = [join $gds]"]
+    set lines [list \
+        "export ADDITIONAL_LEFS = [join [lmap cell $cells {file join $build lef $cell.lef}]]" \
+        "export ADDITIONAL_GDS = [join [lmap cell $cells {file join $build gds $cell.gds}]]"]
 
     # the platform builds LIB_FILES from the typical files alone and leaves ADDITIONAL_LIBS out
     lappend lines "export ADDITIONAL_TYP_LIBS = [file join $build lib hapra_tt.lib]" \
@@ -211,11 +199,27 @@ proc rca16::config {block folder} {
     if {[file exists $fast]} {
         lappend lines "export ADDITIONAL_FAST_LIBS = $fast"
     }
+    return $lines
+}
+
+proc rca16::floor_lines {} {
+    variable die
+    variable core
 
     # decap cells break M1.b
-    lappend lines "" "export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2" \
+    list "" "export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2" \
         "export DIE_AREA = $die" \
-        "export CORE_AREA = $core" \
+        "export CORE_AREA = $core"
+}
+
+proc rca16::config {block folder} {
+    set lines [list "# written by block/rca16.tcl" \
+        "export DESIGN_NAME = $block" \
+        "export DESIGN_NICKNAME = $block" \
+        "export PLATFORM = ihp-sg13g2" "" \
+        "export SYNTH_NETLIST_FILES = [file join $folder $block.v]" \
+        "export SDC_FILE = [file join $folder $block.sdc]" ""]
+    lappend lines {*}[hapra_lines [cells $block]] {*}[floor_lines] \
         "export PRE_FLOORPLAN_TCL = [file join $folder dont_touch.tcl]" ""
     return [join $lines \n]
 }
@@ -225,10 +229,7 @@ proc rca16::rtl_config {block folder} {
     variable root
     variable design
     variable rtl
-    variable die
-    variable core
     variable dont_use
-    set build [file join $root build]
     set lines [list "# written by block/rca16.tcl" \
         "export DESIGN_NAME = $design" \
         "export DESIGN_NICKNAME = $block" \
@@ -241,26 +242,15 @@ proc rca16::rtl_config {block folder} {
         if {![llength $cells]} {
             error "$block: no hapra LEF in views/lef"
         }
-        set cells [lmap cell $cells {file rootname $cell}]
-        lappend lines "" \
-            "export ADDITIONAL_LEFS = [join [lmap cell $cells {file join $build lef $cell.lef}]]" \
-            "export ADDITIONAL_GDS = [join [lmap cell $cells {file join $build gds $cell.gds}]]" \
-            "export ADDITIONAL_TYP_LIBS = [file join $build lib hapra_tt.lib]" \
-            "export ADDITIONAL_SLOW_LIBS = [file join $build lib hapra_ss.lib]"
-        set fast [file join $build lib hapra_ff.lib]
-        if {[file exists $fast]} {
-            lappend lines "export ADDITIONAL_FAST_LIBS = $fast"
-        }
-        lappend lines "export ADDER_MAP_FILE = [file join $root flow adders.v]" \
+        lappend lines "" {*}[hapra_lines [lmap cell $cells {file rootname $cell}]] \
+            "export ADDER_MAP_FILE = [file join $root flow adders.v]" \
             "export DONT_USE_CELLS = [join $dont_use]"
         set operations [dict get $rtl $block operations]
         if {$operations ne ""} {
             lappend lines "export SYNTH_OPERATIONS_ARGS = $operations"
         }
     }
-    lappend lines "" "export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2" \
-        "export DIE_AREA = $die" \
-        "export CORE_AREA = $core" ""
+    lappend lines {*}[floor_lines] ""
     return [join $lines \n]
 }
 

@@ -27,6 +27,7 @@ proc route::result {block} {
 
 proc route::main {blocks} {
     variable root
+    variable platform
     global env
     if {![llength $blocks]} {
         error "usage: tclsh block/route.tcl BLOCK \[BLOCK ...\]"
@@ -90,7 +91,7 @@ proc route::main {blocks} {
         # a synthesised block is held to its count of hapra_mafa_1, a written one to its adders
         set routed [file join [result $block] 6_final.v]
         if {[rca16::synthesised $block]} {
-            set report [file join $folder logs $::route::platform $block base 6_report.json]
+            set report [file join $folder logs $platform $block base 6_report.json]
             set check [list [file join $root check rtl.tcl] --least [rca16::least $block] $report $routed]
         } else {
             set check [list [file join $root check cells.tcl] [file join $root build block $block $block.v] $routed]
