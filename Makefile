@@ -4,15 +4,16 @@ export PDK := ihp-sg13g2
 SHELL := /bin/bash
 
 # variant and drive of every cell that has a recipe
-BUILT := mafa/1 maji/1 ama2/1 ama4/1 ama1/1 ama3/1
+BUILT := mafa/1 maji/1 ama2/1 ama4/1 ama1/1 ama3/1 mafa/2
 CELLS := $(foreach item,$(BUILT),hapra_$(subst /,_,$(item)))
 VIEWS := cdl lef verilog lib
 CORNERS := tt,ss
 
-# blocks of the built approximate variants; make routes all but the k = 4 blocks
+# blocks of the built approximate variants and of hapra_mafa_2; make routes all but the k = 4 blocks
+# and rca16_exact_2, which make study routes
 export FLOW_HOME ?= /opt/orfs/flow
 VARIANTS := $(patsubst %/1,%,$(filter ama%/1,$(BUILT)))
-BLOCKS := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
+BLOCKS := hapra_library rca16_exact rca16_exact_2 rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
 ROUTED := hapra_library rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k8)
 
 # tests/cases/add16_rtl.v synthesised by the flow through flow/adders.v; make adder-hook routes the
@@ -21,7 +22,7 @@ RTL := add16_rtl
 RTL_COMPARED := add16_rtl_prefix add16_rtl_plain
 
 # the study's blocks; CI runs the routed ones at tt, make study routes the rest and runs every corner
-STUDIED := rca16_exact rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
+STUDIED := rca16_exact rca16_exact_2 rca16_kit $(foreach variant,$(VARIANTS),rca16_$(variant)_k4 rca16_$(variant)_k8)
 STUDIED_CI := $(filter $(ROUTED),$(STUDIED))
 KIT_CELLS := sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1
 

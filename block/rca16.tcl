@@ -14,9 +14,9 @@ namespace eval rca16 {
     variable die {0 0 140 140}
     variable core {20 20 120 120}
 
-    # bit kinds of hapra_library from bit 0 up
+    # bit kinds of hapra_library from bit 0 up; a kind without a drive is drive 1
     variable library {ama4 ama4 ama3 ama3 ama2 ama2 ama1 ama1
-        mafa mafa mafa mafa mafa mafa majority majority}
+        mafa mafa mafa mafa mafa_2 mafa_2 majority majority}
 
     # blocks synthesised by the flow from tests/cases/add16_rtl.v: the adder hook, SYNTH_OPERATIONS_ARGS
     # (empty for the flow's own Kogge-Stone carry map) and the least count of hapra_mafa_1 routed
@@ -51,7 +51,7 @@ proc rca16::least {block} {
     dict get $rtl $block least
 }
 
-# bit kinds of a block from bit 0 up: a hapra variant, kit or majority
+# bit kinds of a block from bit 0 up: a hapra variant with an optional drive (mafa_2), kit or majority
 proc rca16::bits {block} {
     variable width
     variable library
@@ -61,6 +61,9 @@ proc rca16::bits {block} {
     if {$block eq "rca16_exact"} {
         return [lrepeat $width mafa]
     }
+    if {$block eq "rca16_exact_2"} {
+        return [lrepeat $width mafa_2]
+    }
     if {$block eq "rca16_kit"} {
         return [lrepeat $width kit]
     }
@@ -68,6 +71,13 @@ proc rca16::bits {block} {
         return [concat [lrepeat $k $variant] [lrepeat [expr {$width - $k}] mafa]]
     }
     error "unknown block $block"
+}
+
+proc rca16::master {kind} {
+    if {[regexp {_[1-9]$} $kind]} {
+        return hapra_$kind
+    }
+    return hapra_${kind}_1
 }
 
 proc rca16::instance {master name pins} {
@@ -108,7 +118,7 @@ proc rca16::adder {kind bit} {
         }
         default {
             set wires {}
-            set lines [list [instance hapra_${kind}_1 $name [list A $a B $b CI $carry S $sum CO $out]]]
+            set lines [list [instance [master $kind] $name [list A $a B $b CI $carry S $sum CO $out]]]
         }
     }
     return [list $wires $lines]
@@ -178,7 +188,7 @@ proc rca16::cells {block} {
         switch -- $kind {
             kit {}
             majority { lappend cells hapra_maji_1 }
-            default { lappend cells hapra_${kind}_1 }
+            default { lappend cells [master $kind] }
         }
     }
     return [lsort -unique $cells]

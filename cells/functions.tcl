@@ -4,6 +4,8 @@ set function(hapra_mafa_1) {
     S  {A ^ B ^ CI}
 }
 
+set function(hapra_mafa_2) $function(hapra_mafa_1)
+
 set function(hapra_maji_1) {
     Y {~((A & B) | (A & C) | (B & C))}
 }

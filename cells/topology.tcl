@@ -110,4 +110,26 @@ set devices(hapra_ama3_1) [concat $ama1_carry {
     MP8  sg13_lv_pmos SN  CON VDD VDD 1.00 0.13
 } $output_stage]
 
-set cells {hapra_mafa_1 hapra_maji_1 hapra_ama2_1 hapra_ama4_1 hapra_ama1_1 hapra_ama3_1}
+# drive 2: the CI branch of the carry stage (the devices that conduct in the propagate
+# state) and the CO inverter in three fingers, the S inverter in two
+proc fingers {table count args} {
+    set rows {}
+    foreach {name type drain gate source bulk width length} $table {
+        if {$name in $args} {
+            foreach letter [lrange {a b c d} 0 [expr {$count - 1}]] {
+                lappend rows $name$letter $type $drain $gate $source $bulk $width $length
+            }
+        } else {
+            lappend rows $name $type $drain $gate $source $bulk $width $length
+        }
+    }
+    return $rows
+}
+set ports(hapra_mafa_2) {CO S A B CI VDD VSS}
+set inputs(hapra_mafa_2) {A B CI}
+set devices(hapra_mafa_2) [concat \
+    [fingers $carry_stage 3 MN0 MN1 MN2 MP0 MP1 MP2] \
+    $sum_stage \
+    [fingers [fingers $output_stage 2 MN12 MP12] 3 MN13 MP13]]
+
+set cells {hapra_mafa_1 hapra_maji_1 hapra_ama2_1 hapra_ama4_1 hapra_ama1_1 hapra_ama3_1 hapra_mafa_2}

@@ -156,12 +156,14 @@ proc char::cause {sense direction} {
     expr {$direction eq "rise" ? "fall" : "rise"}
 }
 
-# screen: the four corners of the table, with a window long enough for the slowest corner
+# screen: the four corners of the table, with a window long enough for the slowest corner.
+# The 1 ns after the ramp covers S of hapra_mafa_2 from A at ss, which settles 0.6 ns after a
+# fast ramp at 1 fF because CON rises through the one-finger generate pair into the CO inverter
 proc char::screen_points {slews loads} {
     set points {}
     foreach slew [list [lindex $slews 0] [lindex $slews end]] {
         foreach load [list [lindex $loads 0] [lindex $loads end]] {
-            set tstop [expr {$::measure::start + [measure::ramp $slew] + 0.4e-9 + $load * 45e3}]
+            set tstop [expr {$::measure::start + [measure::ramp $slew] + 1e-9 + $load * 45e3}]
             set step [expr {$load == [lindex $loads 0] ? 4e-12 : $::measure::coarsest}]
             lappend points [list $slew $load $tstop $tstop $step]
         }

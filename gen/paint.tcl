@@ -94,7 +94,7 @@ proc node {name nkind pkind args} {
     set last node
 }
 
-# gate NAME SIGNAL ROW ?PAD_OFFSET? ?m1 h|v|via|none? ?jog {DX Y1 Y2}? ?only n|p?
+# gate NAME SIGNAL ROW ?PAD_OFFSET? ?m1 h|v|via|none|poly? ?jog {DX Y1 Y2}? ?only n|p?
 proc gate {name signal row {dx 0.0} args} {
     global cursor last column gates geometry
     if {$last eq "node"} { set cursor [expr {$cursor + $::rule(cont_gate)}] }
@@ -167,8 +167,15 @@ proc gate {name signal row {dx 0.0} args} {
     shape poly [expr {$pad - $half}] [expr {$y - $half}] [expr {$pad + $half}] [expr {$y + $half}]
     shape poly [expr {min($pad, $reach_left)}] [expr {$y - $half}] [expr {max($pad, $reach_right)}] [expr {$y + $half}]
     set c [expr {$::rule(cont)/2.0}]
-    shape polycont [expr {$pad - $c}] [expr {$y - $c}] [expr {$pad + $c}] [expr {$y + $c}]
     set gates($name) [list $signal $row $pad]
+
+    # a gate fed by a poly bar from a neighbour of the same signal keeps its pad uncontacted
+    if {$metal eq "poly"} {
+        set cursor $right
+        set last gate
+        return
+    }
+    shape polycont [expr {$pad - $c}] [expr {$y - $c}] [expr {$pad + $c}] [expr {$y + $c}]
 
     # metal1 over the poly contact: endcaps across (h) or along the gate (v), or a via pad
     switch -- $metal {

@@ -18,10 +18,11 @@ EXHAUSTIVE_BITS = 8
 VARIANTS = ("ama1", "ama2", "ama3", "ama4")
 
 # blocks not named by variant and k, from bit 0 up; bits 14 and 15 of hapra_library are exact
-# adders of three inverting majorities, rca16_kit is exact in kit gates, and the add16_rtl blocks
-# are the flow's synthesis of a + b + ci
+# adders of three inverting majorities, rca16_exact_2 is exact in hapra_mafa_2, rca16_kit is exact
+# in kit gates, and the add16_rtl blocks are the flow's synthesis of a + b + ci
 NAMED_BLOCKS = {
     "hapra_library": ("ama4",) * 2 + ("ama3",) * 2 + ("ama2",) * 2 + ("ama1",) * 2 + ("exact",) * 8,
+    "rca16_exact_2": ("exact",) * WIDTH,
     "rca16_kit": ("exact",) * WIDTH,
     "add16_rtl": ("exact",) * WIDTH,
     "add16_rtl_prefix": ("exact",) * WIDTH,

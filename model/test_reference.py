@@ -195,6 +195,7 @@ def test_block_bits_of_study_blocks():
     assert reference.block_bits("rca16_exact") == ("exact",) * 16
     assert reference.block_bits("rca16_ama2_k4") == ("ama2",) * 4 + ("exact",) * 12
     assert reference.block_bits("rca16_kit") == ("exact",) * 16
+    assert reference.block_bits("rca16_exact_2") == ("exact",) * 16
     for name in ("add16_rtl", "add16_rtl_prefix", "add16_rtl_plain"):
         assert reference.block_bits(name) == ("exact",) * 16
     pairs = reference.seeded_pairs(300, 2)
@@ -202,7 +203,8 @@ def test_block_bits_of_study_blocks():
 
 
 def test_garbled_library_name_fails():
-    for name in ("hapra_library2", "hapra_Library", "hapra_library ", "hapra", "rca16_kit_k4"):
+    for name in ("hapra_library2", "hapra_Library", "hapra_library ", "hapra", "rca16_kit_k4",
+                 "rca16_exact_1", "rca16_exact_3", "rca16_exact_2 "):
         with pytest.raises(ValueError):
             reference.block_bits(name)
     with pytest.raises(ValueError):
@@ -337,3 +339,10 @@ def test_command_mae():
     result = run("mae", "rca16_ama2_k4")
     assert result.returncode == 0
     assert result.stdout.split()[0] == "1852/512"
+
+
+def test_command_exact_2():
+    histogram = run("histogram", "rca16_exact_2", "200", "3")
+    mae = run("mae", "rca16_exact_2")
+    assert histogram.returncode == 0 and histogram.stdout.split() == ["0", "200"]
+    assert mae.returncode == 0 and mae.stdout.split()[0] == "0/2"

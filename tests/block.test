@@ -66,11 +66,30 @@ test block-1.5 {hapra_library uses every cell of the library} -body {
     list $missing [dict get $counts hapra_maji_1] [dict get $counts sg13g2_inv_1]
 } -result {{} 6 4}
 
-test block-1.6 {an unknown variant, a k past 16 and k = 0 fail} -body {
-    lmap block {rca16_ama5_k4 rca16_ama2_k17 rca16_ama2_k0 rca16_nokit} {
+test block-1.11 {rca16_exact_2 holds 16 hapra_mafa_2 and 50 registers, each CO on CI of the bit above} -body {
+    set text [written rca16_exact_2]
+    set chained 0
+    for {set bit 0} {$bit < 16} {incr bit} {
+        set next [expr {$bit + 1}]
+        incr chained [regexp "hapra_mafa_2 adder$bit \\(\[^;\]*\\.CI\\(carry\\\[$bit\\\]\\)\[^;\]*\\.CO\\(carry\\\[$next\\\]\\)\\);" $text]
+    }
+    list $chained [cells::counts [cells::instances $text]] [rca16::cells rca16_exact_2]
+} -result {16 {sg13g2_dfrbpq_1 50 hapra_mafa_2 16} hapra_mafa_2}
+
+test block-1.12 {hapra_library holds two hapra_mafa_2 beside four hapra_mafa_1, and its set-up names both} -body {
+    set counts [masters hapra_library]
+    set channel [open [file join $scratch hapra_library config.mk]]
+    regexp -line {^export ADDITIONAL_LEFS = (.*)$} [read $channel] -> lefs
+    close $channel
+    list [dict get $counts hapra_mafa_1] [dict get $counts hapra_mafa_2] \
+        [lsort [lmap file $lefs {file rootname [file tail $file]}]]
+} -result {4 2 {hapra_ama1_1 hapra_ama2_1 hapra_ama3_1 hapra_ama4_1 hapra_mafa_1 hapra_mafa_2 hapra_maji_1}}
+
+test block-1.6 {an unknown variant, a k past 16, k = 0 and an unknown drive fail} -body {
+    lmap block {rca16_ama5_k4 rca16_ama2_k17 rca16_ama2_k0 rca16_nokit rca16_exact_3 rca16_exact_1} {
         catch {rca16::bits $block}
     }
-} -result {1 1 1 1}
+} -result {1 1 1 1 1 1}
 
 test block-1.7 {the flow set-up names both Liberty files and the two fill cells} -body {
     written rca16_exact
@@ -295,6 +314,6 @@ test block-4.3 {the flow reads the README's lines as it reads add16_rtl's set-up
     }
     list $differ [llength [dict get $readme ADDITIONAL_LEFS]] [dict get $readme SWAP_ARITH_OPERATORS] \
         [lsearch -inline -all [dict get $readme DONT_USE_CELLS] hapra_*] [lsearch -all -inline [dict get $readme LIB_FILES] *hapra*]
-} -match glob -result {{} 6 {} {hapra_ama1_1 hapra_ama2_1 hapra_ama3_1 hapra_ama4_1 hapra_maji_1} */views/lib/hapra_tt.lib}
+} -match glob -result {{} 7 {} {hapra_ama1_1 hapra_ama2_1 hapra_ama3_1 hapra_ama4_1 hapra_maji_1} */views/lib/hapra_tt.lib}
 
 cleanupTests

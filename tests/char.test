@@ -224,6 +224,11 @@ test char-6.6 {print step at 60, 390, 410 and 3 ps slew} -body {
     rounded [measure::step 60e-12] [measure::step 390e-12] [measure::step 410e-12] [measure::step 3e-12]
 } -result {6e-12 3.9e-11 4e-11 1e-12}
 
+test char-6.7 {the screen's window holds 1 ns after a fast ramp at 1 fF, past the 0.6 ns that S of hapra_mafa_2 from A takes at ss} -body {
+    lassign [lindex [char::screen_points {18.6e-12 2.51e-9} {1e-15 600e-15}] 0] slew load rise fall step
+    rounded [expr {$rise - $::measure::start - [measure::ramp $slew]}] [expr {$fall - $rise}] $step
+} -result {1.045e-09 0 4e-12}
+
 # bends
 test char-8.1 {parabola through (0, 0), (1, 1) and (2, 4) at 1.5} -body {
     measure::quadratic {0 1 2} {0 1 4} 1.5

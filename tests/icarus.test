@@ -242,6 +242,24 @@ test icarus-7.1 {the bench on rca16_ama2_k4 with kit cells of a routed netlist} 
     "icarus: 1 block, seed 1, * s"
     ""} \n]
 
+test icarus-7.2 {the bench on the writer's rca16_exact_2 gives one bin of error 0} -body {
+    exec tclsh block/rca16.tcl -dir [file join $scratch block] rca16_exact_2
+    icarus::main [list --dir [file join $scratch runs] \
+        --netlist [file join $scratch block rca16_exact_2 rca16_exact_2.v] rca16_exact_2]
+} -result 0 -match glob -output "rca16_exact_2 (*/rca16_exact_2.v): 10000 pairs, 1 bin, equal\nicarus: 1 block, seed 1, * s\n"
+
+test icarus-7.3 {rca16_exact_2 with S and CO of adder8 swapped differs} -body {
+    exec tclsh block/rca16.tcl -dir [file join $scratch block] rca16_exact_2
+    set channel [open [file join $scratch block rca16_exact_2 rca16_exact_2.v]]
+    set text [read $channel]
+    close $channel
+    set swapped [string map {".S(sum\[8\]), .CO(carry\[9\])" ".S(carry\[9\]), .CO(sum\[8\])"} $text]
+    if {$swapped eq $text} {
+        error "the writer's netlist no longer holds the pins that the test swaps"
+    }
+    icarus::main [list --dir [file join $scratch runs] --netlist [scratch swapped.v $swapped] rca16_exact_2]
+} -result 1 -match glob -output "rca16_exact_2 (*/swapped.v): 10000 pairs, * bins, * differ: *\nicarus: 1 block, seed 1, * s\n"
+
 # the module that the testbench instantiates
 test icarus-8.1 {the one module of a netlist names the design, whatever the block} -body {
     icarus::module [scratch one.v "// routed\nmodule add16_rtl (clk);\n  input clk;\nendmodule\n"]

@@ -159,4 +159,26 @@ test liberty-4.2 {every table of the committed files is under a template of its 
     set wrong
 } -result {}
 
+test liberty-4.3 {each table's loads end at the kit's index of the cell's drive: 0.3 pF for drive 1, 0.6 pF for drive 2} -body {
+    set found {}
+    foreach file {views/lib/hapra_tt.lib views/lib/hapra_ss.lib} {
+        set library [read_library $file]
+        foreach cell [libertyread::children $library cell] {
+            set name [dict get $cell args]
+            set ends {}
+            foreach table [tables $cell {}] {
+                lassign $table path template first second
+                if {[string match delay_* $template] || [string match energy_* $template]} {
+                    dict set ends [lindex [split [string map {" " ""} $second] ,] end] 1
+                }
+            }
+            lappend found [list [file tail $file] $name [lsort -real [dict keys $ends]]]
+        }
+    }
+    lsort -unique [lmap item $found {
+        lassign $item file name ends
+        list [regexp -inline {_[0-9]+$} $name] $ends
+    }]
+} -result {{_1 0.3} {_2 0.6}}
+
 cleanupTests

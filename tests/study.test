@@ -281,6 +281,30 @@ test study-9.4 {the seeded pairs are those of the reference, and 20 of them are 
     list [llength $few] [expr {$few eq [lrange $many 0 20]}] [lindex $few 0]
 } -result [list 21 1 [string trim [exec python3 model/reference.py pairs 1 1]]]
 
+# rca16_exact_2 beside the baselines
+test study-10.1 {rca16_exact_2 is set against both baselines and never against a variant} -body {
+    report::pairs {rca16_exact rca16_exact_2 rca16_kit rca16_ama2_k8 rca16_ama3_k8}
+} -result {rca16_exact_2 rca16_exact rca16_kit rca16_exact rca16_ama2_k8 rca16_exact rca16_ama3_k8 rca16_exact rca16_exact_2 rca16_kit rca16_ama2_k8 rca16_kit rca16_ama3_k8 rca16_kit rca16_ama2_k8 rca16_ama3_k8}
+
+test study-10.2 {rca16_exact_2 has a full carry chain and an error of exactly 0} -body {
+    set error [second::mean_absolute_error rca16_exact_2]
+    list [study::cut rca16_exact_2] [study::cut rca16_ama4_k4] [dict get $error mean] [dict get $error error] \
+        [dict get $error exact] [second::error_problems rca16_exact_2 $error]
+} -result {0 1 0.0 0.0 0.0 {}}
+
+test study-10.3 {rca16_exact_2 has its own row at every corner} -body {
+    set item [dict create count 2 missing 0 mean_delay 500.0 median_delay 500.0 mean_energy 100.0 \
+        median_energy 100.0 mean_input 10.0 mean_settled 120.0 ripple_rise 900.0 ripple_fall 950.0 \
+        error {mean 0.0 error 0.0 exact 0.0} edp 25.0 sites 432]
+    set summary {}
+    foreach corner {tt ss} {
+        foreach block {rca16_exact rca16_exact_2 rca16_kit} {
+            dict set summary $corner $block $item
+        }
+    }
+    llength [regexp -all -inline -line {^rca16_exact_2 .* 0\.0000 +25 +432$} [report::text $summary {tt ss} {rca16_exact rca16_exact_2 rca16_kit}]]
+} -result 2
+
 # statistics of the report
 test study-8.1 {energy times delay squared of one mean pair by hand: 150 fJ and 2.5 ns give 937.5 fJ ns^2} -body {
     statistics::edp 150 [expr {2500 / 1000.0}]

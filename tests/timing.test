@@ -141,12 +141,12 @@ test timing-3.1 {three bits print exactly the two lines, the falling carry slowe
     lassign [sta $netlist $spef] code output
     lassign $output rise fall
     list $code $output [expr {[lindex $fall 2] > [lindex $rise 2]}]
-} -result {0 {{ci_rise = 473.26} {ci_fall = 534.02}} 1}
+} -result {0 {{ci_rise = 473.28} {ci_fall = 534.02}} 1}
 
 test timing-3.2 {timing::run writes sta.log into the run folder and reads it} -body {
     set folder [file join $scratch run]
     list [timing::run $folder $netlist $spef] [file exists [file join $folder sta.log]]
-} -result {{rise 473.26 fall 534.02} 1}
+} -result {{rise 473.28 fall 534.02} 1}
 
 test timing-3.3 {a missing SPEF or an unset variable fails} -body {
     list [sta $netlist tests/cases/timing_absent.spef] [sta $netlist ""]

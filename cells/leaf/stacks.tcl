@@ -246,3 +246,75 @@ set wires(adder1_1) {
     shape metal1 [expr {[pad g11] - $c}] $geometry(nt) [expr {[pad g11] + $c}] $pt_top
     shape metal1 [expr {[x n1b] - $c - 0.05}] $geometry(pt) [expr {[pad g11] + $c}] $pt_top
 }
+
+# output inverter in three fingers: outputs at the left end and in the middle, joined on r1,
+# and the gates joined by a poly bar on r3, so the middle output strip crosses it in metal1
+set stack(inv_3) {
+    node out1 strip strip
+    gate g1 IN r3 0.0 m1 poly
+    node supply1 rail2 rail2
+    gate g2 IN r3 0.0 m1 poly
+    node out2 strip strip
+    gate g3 IN r3 0.115 m1 v
+    node supply rail2 rail2
+    end_segment
+}
+set wires(inv_3) {
+    set half [expr {$rule(cont)/2.0 + $rule(poly_cont)}]
+    shape poly [pad g1] [expr {$geometry(r3) - $half}] [pad g3] [expr {$geometry(r3) + $half}]
+    lassign $geometry(r1_line) bottom top
+    shape metal1 [expr {[x out1] - 0.08}] $bottom [expr {[x out2] + 0.08}] $top
+}
+
+# mirror carry stage with the CI branch in three fingers; starts on the supply node of an
+# inverter. The A and B fingers come first, then the generate pair, then CON and the CI
+# fingers. CON joins its nmos sides along the rail contacts' row and its pmos sides through
+# the metal2 that carries it to the sum stage
+set stack(carry_3) {
+    node vss1 rail2 rail2
+    gate g1 A r3 0.085
+    node n1a link link
+    gate g2 B r1 0.02
+    node vss2 rail rail
+    gate g3 A r3
+    node n1b link link
+    gate g4 B r1
+    node vss3 rail rail
+    gate g5 A r3
+    node n1c link link
+    gate g6 B r1
+    node vss4 rail rail
+    gate g7 A r3 -0.085
+    node n2 none none
+    gate g8 B r1 0.085
+    node cona pad via
+    gate g9 CI r2 0.07
+    node n1d link link
+    gate g10 CI r2 0.07
+    node conb via via
+    gate g11 CI r2 0.07
+    node n1e link link
+    end_segment
+}
+set wires(carry_3) {
+    link n n1a n1e
+    link p n1a n1e
+    set c [expr {$rule(cont)/2.0}]
+    lassign $geometry(n_rail_conts) low
+    shape metal1 [x cona] $low [x conb] [expr {$low + 2*$c}]
+    metal2 [x conb] $geometry(nl_via) [x conb] $geometry(pu_via)
+}
+
+# S inverter in two fingers around its output, the gates joined by a poly bar on r3
+set stack(inverter_2) {
+    node supply1 rail rail
+    gate g1 IN r3 -0.115 m1 v
+    node out strip strip
+    gate g2 IN r3 0.0 m1 poly
+    node supply2 rail rail
+    end_segment
+}
+set wires(inverter_2) {
+    set half [expr {$rule(cont)/2.0 + $rule(poly_cont)}]
+    shape poly [pad g1] [expr {$geometry(r3) - $half}] [pad g2] [expr {$geometry(r3) + $half}]
+}

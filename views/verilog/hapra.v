@@ -113,3 +113,25 @@ module hapra_ama3_1 (CO, S, A, B, CI);
     endspecify
 endmodule
 `endcelldefine
+
+`celldefine
+module hapra_mafa_2 (CO, S, A, B, CI);
+    output CO, S;
+    input A, B, CI;
+
+    assign CO = (A & B) | (A & CI) | (B & CI);
+    assign S = A ^ B ^ CI;
+
+    specify
+        if ((B == 1'b0 && CI == 1'b1) || (B == 1'b1 && CI == 1'b0)) (A => CO) = (0.167, 0.219);
+        if ((A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => CO) = (0.161, 0.229);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (CI => CO) = (0.064, 0.080);
+        if ((B == 1'b0 && CI == 1'b0) || (B == 1'b1 && CI == 1'b1)) (A => S) = (0.139, 0.189);
+        if ((B == 1'b0 && CI == 1'b1) || (B == 1'b1 && CI == 1'b0)) (A => S) = (0.339, 0.289);
+        if ((A == 1'b0 && CI == 1'b0) || (A == 1'b1 && CI == 1'b1)) (B => S) = (0.134, 0.187);
+        if ((A == 1'b0 && CI == 1'b1) || (A == 1'b1 && CI == 1'b0)) (B => S) = (0.349, 0.283);
+        if ((A == 1'b0 && B == 1'b0) || (A == 1'b1 && B == 1'b1)) (CI => S) = (0.134, 0.184);
+        if ((A == 1'b0 && B == 1'b1) || (A == 1'b1 && B == 1'b0)) (CI => S) = (0.168, 0.170);
+    endspecify
+endmodule
+`endcelldefine

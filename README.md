@@ -10,8 +10,9 @@ hapra is an open library of exact and approximate mirror full-adder cells for IH
 | hapra_ama4_1 | approximation 4 of the mirror adder: CO = A, S = CI & (!A \| B) (three S and two CO rows wrong) | 11 | 15 |
 | hapra_ama1_1 | approximation 1 of the mirror adder: CO = B \| A & CI, S = CI & !(A ^ B) (S wrong in rows 010 and 100, CO in 010) | 13 | 20 |
 | hapra_ama3_1 | approximation 3 of the mirror adder: CO of approximation 1, S = !CO (S wrong in rows 000, 010 and 111, CO in 010) | 10 | 13 |
+| hapra_mafa_2 | exact mirror full adder of drive 2, the fast ripple cell: the carry stage's CI branch and the CO inverter in three fingers, the S inverter in two | 27 | 46 |
 
-The drive-2 cells and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst, the study of the 16-bit adders built from the cells is doc/study.rst, and the project's design review is doc/design_review.rst.
+hapra_ama2_2, hapra_maji_2 and the half adder are not built yet. signoff/pending lists every cell, view, block and study figure that is still open. The cell report is doc/cells.rst, the study of the 16-bit adders built from the cells is doc/study.rst, and the project's design review is doc/design_review.rst.
 
 ## Baseline
 
@@ -22,7 +23,7 @@ The installed kit (ihp-sg13g2 0.3.0, sg13g2_stdcell 0.1.4) has no sg13g2_fa_1. T
     make         # layouts, LEF, CDL, extracted netlists, Liberty (tt, ss), Verilog and the routed blocks under build/
     make test    # unit tests, make, the pin-access run, the Metal2 blockage and the ABC read, then signoff run signoff/hapra.toml beside the Icarus bench and the CI study
     make metal2  # Metal2 blockage of every built cell, from its LEF (check/metal2.tcl)
-    make study   # every study block at tt, ss and ff, and doc/study.rst (about an hour on 8 cores)
+    make study   # routes rca16_exact_2 and the k = 4 blocks, which CI does not, then every study block at tt, ss and ff, and doc/study.rst (about an hour on 8 cores)
     make abc     # each Liberty mapped by Yosys and ABC beside the kit's typical Liberty
     make adder-hook  # add16_rtl again with the flow's Kogge-Stone carry map, with and without the hook
 
@@ -79,6 +80,45 @@ An energy under 1 fJ is held to 0.1 fJ, because the supply current stays above t
 
 A failed ngspice run, a missing, empty or garbled `wrdata` file or leakage line, a Liberty that cannot be read, has other units or lacks the power template, and an output that has not settled make the bench exit non-zero with no figure.
 
+## Ripple bench
+
+The ripple bench, bench/ripple.tcl, is run by signoff as one [[bench]] for each cell whose CO follows CI (hapra_mafa_1, hapra_ama1_1, hapra_ama2_1, hapra_ama3_1 and hapra_mafa_2), at tt and ss, on the netlist that `signoff extract` writes. It chains five copies of the cell, CO of each on CI of the next, with A and B held in a propagate state and 3 fF on every S. The fifth copy is only the load of the fourth copy's CO. CI of the first copy is a straight ramp from rail to rail in 50 ps. It rises 0.1 ns into the run and falls 2 ns later, and each edge is judged over a window of 2 ns from the start of its ramp. The print step is 1 ps. At the start and end of each window every CO and S must lie within 1% of vdd of the rail that the cell's function gives.
+
+The propagate states are the states of A and B in which CO equals CI for both values of CI. They are found from the CO expression in cells/functions.tcl: A=0 B=1 and A=1 B=0 for the exact carry, and A=1 B=0 alone for approximations 1 and 3, whose CO is 1 whenever B is. Each propagate state has its own ngspice run, and no other state is simulated. The per-bit delay is the time from the 50% crossing of CO of the second copy to that of the third. Each CI edge takes all its figures from the state in which it is slower.
+
+The kit-gate adder is chained in the same bench, from the netlists that `signoff extract signoff/hapra.toml sg13g2_xor2_1 sg13g2_and2_1 sg13g2_a21o_1` writes into build/extracted. Its instances and pins are those that the block writer gives each bit of rca16_kit, so CI is on A1 of sg13g2_a21o_1 and on B of the sum's sg13g2_xor2_1, the faster pin of each. Its propagate states follow from the functions of its gates in the same way.
+
+CI of the third and fourth copies passes through a 0 V source, and the third copy has a supply of its own. The CI capacitance is the charge into CI of the third copy over the window of the rising edge, divided by vdd. The energy of one carry transition is the supply energy of the third copy over the window of a CI edge, averaged over the rising and falling edges. It includes the charge that the third copy delivers into CI of the fourth and into its S load, and its leakage over the window, which is not subtracted.
+
+| figure | meaning | spec row |
+|---|---|---|
+| delay_rise_ps, delay_fall_ps | per-bit delay of the cell on the rising and the falling CI edge | none |
+| kit_delay_rise_ps, kit_delay_fall_ps | per-bit delay of the kit-gate adder | none |
+| ratio_rise, ratio_fall | the cell's per-bit delay over the kit-gate adder's, on each edge | at most 0.9 for each drive-2 cell, none for drive 1 |
+| ci_capacitance_ff | CI capacitance | none |
+| carry_energy_fj | energy of one carry transition | none |
+
+A drive-2 cell whose ratio exceeds 0.9 on either edge at either corner stands on signoff/pending with its ratio.
+
+With `--second`, which the benches of hapra_mafa_1 and hapra_mafa_2 use, the bench adds a second source for every kind of figure. They are judged at tt only. The Liberty is that of the corner (views/lib), read at the CI slew of each edge (20 to 80%, on CI of the third copy) and at the load of the third copy's CO (the charge into CI of the fourth copy over the edge's window, divided by vdd). Its CI to CO arc is the positive-unate timing group whose `when` covers the state of the edge, and the bench fails when there is not exactly one. The gate of the kit-gate adder that drives CO, sg13g2_a21o_1, is also simulated alone in one run from A1 to X. A2 and B1 are held at their levels in the state, A1 is a straight ramp whose 20 to 80% time is the kit-gate chain's CI slew, and X carries the kit-gate chain's load, each edge with its own. The two edges of the kit-gate adder are close, so there the sense row, not the tolerance, is what catches an edge taken for the other.
+
+| figure | meaning | spec row at tt |
+|---|---|---|
+| liberty_rise_ps, liberty_fall_ps | cell_rise and cell_fall of the CI to CO arc | none |
+| liberty_rise_pct, liberty_fall_pct | their deviation from the per-bit delay, in percent of the bench's figure, as a magnitude | at most 15 |
+| liberty_sense | 1 where fall less rise has the same sign in the arc as in the bench, else 0 | at least 1 |
+| kit_gate_rise_ps, kit_gate_fall_ps | A1 to X delay of sg13g2_a21o_1 alone | none |
+| kit_gate_rise_pct, kit_gate_fall_pct | their deviation from the kit-gate adder's per-bit delay, as a magnitude | at most 10 |
+| kit_gate_sense | 1 where fall less rise has the same sign for the gate alone as for the chain, else 0 | at least 1 |
+| liberty_ci_capacitance_ff, ci_capacitance_pct | rise_capacitance of CI, and the deviation of the CI capacitance from it, in percent of the Liberty's, as a magnitude | at most 10 |
+| liberty_carry_energy_fj, carry_energy_pct | mean over both edges of the internal energy of every group that the edge moves in its state (CO and S from CI), each read at its output's load in the chain, with C V^2 of every output that rises, and the deviation of the carry energy from it, in percent of the Liberty's, as a magnitude | at most 10 |
+
+The capacitance and energy are held to 10%, as the energy bench holds each internal_power table, so a factor of two (50% low or 100% high) fails by far. The Liberty's CI capacitance is a mean over the side states at 18.6 ps and 1 fF, while the bench's comes from one state at the chain's slew, so the two are not expected to agree exactly.
+
+A failed ngspice run, a missing, empty or garbled `wrdata` file, a run that ends before its last window closes, a CO of the second or third copy that never crosses 50% on an edge, a net that has not settled, and a cell whose CO follows CI in no state make the bench exit non-zero with no figure. With `--second`, so does a Liberty that cannot be read, has other units or thresholds than 1 ns, 1 pF, 50% and 20 to 80%, or lacks an internal_power group of an output that the edge moves.
+
+The bench also runs by hand on any netlist. SIGNOFF_DIR, SIGNOFF_HEADER (a models include that sets the vdd parameter, such as the header.spice that signoff writes into each run folder), SIGNOFF_NETLIST, SIGNOFF_VDD and PDK_ROOT must be set, and SIGNOFF_CORNER as well with `--second`. `--function CELL` takes the function of another cell in cells/functions.tcl, for a netlist whose cell has none yet, `--liberty` names another Liberty and `--kit` another folder of kit netlists.
+
 ## Blocks
 
 The block writer, block/rca16.tcl, writes a registered 16-bit ripple-carry adder into build/block/BLOCK: its structural netlist (BLOCK.v), its constraints (BLOCK.sdc, a 5 ns clock on clk), the flow's config.mk and dont_touch.tcl. Every input and output passes through a sg13g2_dfrbpq_1 on clk with the asynchronous reset rst_n, 50 flip-flops in all. Each full adder's instances are named adderN, or adderN_ROLE where a bit takes several cells, and the carry into bit N is carry[N].
@@ -94,16 +134,17 @@ The block writer, block/rca16.tcl, writes a registered 16-bit ripple-carry adder
 | block | full adders from bit 0 up | routed by `make` |
 |---|---|---|
 | rca16_exact | 16 hapra_mafa_1 | yes |
+| rca16_exact_2 | 16 hapra_mafa_2 | no, `make study` routes it |
 | rca16_kit | 16 full adders of kit gates: sg13g2_xor2_1 for A ^ B and for the sum, sg13g2_and2_1 and sg13g2_a21o_1 for the carry, with the carry on A1 of the a21o and B of the second xor2 | yes |
 | rca16_ama2_k4, rca16_ama2_k8 | 4 or 8 hapra_ama2_1, hapra_mafa_1 above | k = 8 |
 | rca16_ama4_k4, rca16_ama4_k8 | 4 or 8 hapra_ama4_1, hapra_mafa_1 above | k = 8 |
 | rca16_ama1_k4, rca16_ama1_k8 | 4 or 8 hapra_ama1_1, hapra_mafa_1 above | k = 8 |
 | rca16_ama3_k4, rca16_ama3_k8 | 4 or 8 hapra_ama3_1, hapra_mafa_1 above | k = 8 |
-| hapra_library | 2 hapra_ama4_1, 2 hapra_ama3_1, 2 hapra_ama2_1, 2 hapra_ama1_1, 6 hapra_mafa_1, then 2 exact full adders of three hapra_maji_1 and two sg13g2_inv_1 each | yes, the routed block of signoff |
+| hapra_library | 2 hapra_ama4_1, 2 hapra_ama3_1, 2 hapra_ama2_1, 2 hapra_ama1_1, 4 hapra_mafa_1, 2 hapra_mafa_2, then 2 exact full adders of three hapra_maji_1 and two sg13g2_inv_1 each | yes, the routed block of signoff |
 
 The carry pins of rca16_kit are the faster ones, which a mapper would give a late carry. The majority full adder of hapra_library takes CO from the first inverting majority through an inverter, and S = !maj(CO, !maj(A, B, !CI), !CI).
 
-`make route` places and routes hapra_library, rca16_exact, rca16_kit, the k = 8 blocks and add16_rtl (section Adder hook) with OpenROAD-flow-scripts on its ihp-sg13g2 platform ($FLOW_HOME, /opt/orfs/flow by default). block/route.tcl starts every flow at once, each in build/flow/BLOCK with a whole share of the cores (`nproc` over the number of blocks, rounded up), and prints each block's time in core-minutes. Another list of blocks can be given (`make route ROUTED="rca16_ama2_k4 rca16_ama4_k4"`). Each block is run by one `make finish` of the flow, because with SYNTH_NETLIST_FILES the flow writes no canonical RTLIL and every later call would start again from synthesis.
+`make route` places and routes hapra_library, rca16_exact, rca16_kit, the k = 8 blocks and add16_rtl (section Adder hook) with OpenROAD-flow-scripts on its ihp-sg13g2 platform ($FLOW_HOME, /opt/orfs/flow by default). `make study` routes rca16_exact_2 and the k = 4 blocks itself, and CI routes none of them. block/route.tcl starts every flow at once, each in build/flow/BLOCK with a whole share of the cores (`nproc` over the number of blocks, rounded up), and prints each block's time in core-minutes. Another list of blocks can be given (`make route ROUTED="rca16_ama2_k4 rca16_ama4_k4"`). Each block is run by one `make finish` of the flow, because with SYNTH_NETLIST_FILES the flow writes no canonical RTLIL and every later call would start again from synthesis.
 
 | setting | value |
 |---|---|
@@ -123,7 +164,7 @@ The platform builds LIB_FILES from its typical files alone and leaves ADDITIONAL
 A user's RTL reaches hapra_mafa_1 through the flow's own adder hook. The flow's synthesis runs Yosys's extract_fa and then the techmap named by ADDER_MAP_FILE. flow/adders.v is that techmap for the ihp-sg13g2 platform, which ships none because the kit has no full adder. Each $fa bit with three live inputs becomes hapra_mafa_1 (A, B and C on A, B and CI). A bit with a constant input stays generic logic (a majority and an XOR of three) for ABC, because hapra_ha_1 is not drawn yet. These lines in a design's config.mk bring the library in, with HAPRA set to the hapra checkout after `make layout`, which writes the GDS under build/gds:
 
     HAPRA = /path/to/hapra
-    HAPRA_CELLS = hapra_mafa_1 hapra_maji_1 hapra_ama2_1 hapra_ama4_1 hapra_ama1_1 hapra_ama3_1
+    HAPRA_CELLS = hapra_mafa_1 hapra_maji_1 hapra_ama2_1 hapra_ama4_1 hapra_ama1_1 hapra_ama3_1 hapra_mafa_2
     export ADDITIONAL_LEFS = $(foreach cell,$(HAPRA_CELLS),$(HAPRA)/views/lef/$(cell).lef)
     export ADDITIONAL_GDS = $(foreach cell,$(HAPRA_CELLS),$(HAPRA)/build/gds/$(cell).gds)
     export ADDITIONAL_TYP_LIBS = $(HAPRA)/views/lib/hapra_tt.lib
@@ -186,12 +227,12 @@ A vector goes from one operand pair to the next. Its run starts from the operati
 
 The window of a corner is the longest ripple of any block with a full carry chain plus a margin of 0.4 ns, rounded up to 0.1 ns. In the run of `make study` at commit fedfb84 the longest ripples were those of rca16_exact with ci falling, 2689 ps at tt, 4272 ps at ss and 1732 ps at ff. The blocks of approximation 4 are left out, because their carry chain is cut (CO = A), and a = 0xFFFF, b = 0 moves no output there. The study fails when a ripple and the margin exceed the window, and when any cell output or net between cells of any run lies more than 1% of vdd from both rails at the end of the window. The step is the print step of `.tran`, which also bounds ngspice's internal step. `make study` reruns the first five vectors of rca16_exact at a fifth of the step, and doc/study.rst names every vector whose delay moves by more than 1 ps.
 
-Statistics are the mean and median of delay and energy over the vectors that have them. Each block is set against rca16_exact and rca16_kit, and each variant against the others at the same k, as paired differences over the vectors that both have, with the standard error of the mean difference and a bootstrap standard error of the difference of medians (1000 resamples of the vectors, seed 1, study/statistics.tcl). A difference under two standard errors is written as not resolved.
+Statistics are the mean and median of delay and energy over the vectors that have them. Each block is set against rca16_exact and rca16_kit, and each variant against the others at the same k. rca16_exact_2 is an exact block, so it is set against the two baselines alone, and its mean absolute error of 0 leaves it out of the error table of doc/study.rst. Each comparison is a paired difference over the vectors that both blocks have, with the standard error of the mean difference and a bootstrap standard error of the difference of medians (1000 resamples of the vectors, seed 1, study/statistics.tcl). A difference under two standard errors is written as not resolved.
 
 | run | blocks | vectors | corners |
 |---|---|---|---|
 | CI (`make study-ci`, in `make test`) | rca16_exact, rca16_kit and the k = 8 blocks | 20 | tt |
-| `make study` | every rca16 block (it routes the k = 4 blocks itself) | 200 at tt, 100 at ss and ff, 200 for rca16_exact and rca16_kit at every corner | tt, ss, ff |
+| `make study` | every rca16 block, rca16_exact_2 included (it routes rca16_exact_2 and the k = 4 blocks itself) | 200 at tt, 100 at ss and ff, 200 for rca16_exact and rca16_kit at every corner | tt, ss, ff |
 
 Both runs also take the longest ripples of every block and, at tt, these second sources on rca16_exact. Each must pass, or the study fails.
 
