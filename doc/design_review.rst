@@ -64,7 +64,7 @@ Findings of the design review
      - minor
      - A drive-2 table that stops at 300 fF is extrapolated in a block, where the kit's drive-2 loads reach 600 fF.
      - Drive-2 tables use the kit's drive-2 load index.
-     - char/characterise.tcl takes the load index from the drive in the cell's name (1 to 300 fF for drive 1, and the kit's 1 to 600 fF for drive 2). No drive-2 cell is drawn until build step 3. Pending as review:M2.
+     - char/characterise.tcl takes the load index from the drive in the cell's name, 1 to 300 fF for drive 1 and the kit's 1 to 600 fF for drive 2. Test liberty-4.3 finds every table of hapra_mafa_2 in both committed Liberty files ending at 0.6 pF and every table of the drive-1 cells at 0.3 pF.
    * - M3
      - minor
      - C V^2 summed over every switched net counts falling nets that draw nothing from VDD.
@@ -184,12 +184,12 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
      - serious
      - The drive-2 aim held at tt and ss, but the ripple bench ran at tt only and was no signoff bench, so a drive-2 cell at 0.95 at ss would pass every check.
      - The ripple bench runs at tt and ss in ``make test``, and a drive-2 cell above 0.9 at either corner stands on signoff/pending with its ratio.
-     - Build step 3. Pending as review:Q2.
+     - signoff/hapra.toml runs the ripple bench (bench/ripple.tcl) as a [[bench]] for each cell whose CO follows CI, at tt and ss, in the ``signoff run`` of ``make test``, with the spec rows mafa_2_ripple_ratio_rise and mafa_2_ripple_ratio_fall of at most 0.9 at both corners. hapra_mafa_2 meets both at both corners (doc/cells.rst, section Ripple speed). hapra_ama2_2 gets its rows when it is drawn, and its pending row says so.
    * - Q3
      - serious
      - The carry of the kit-gate adder ripples through sg13g2_a21o_1, and the plan did not say which pin takes CI. With CI on A1, the faster pin, the two-finger point reads 0.86 and 0.95, not 0.82 and 0.89.
      - CI goes to A1 of the a21o and B of the sum's xor2 in the ripple bench and in rca16_kit alike, and the cell report gives the CI capacitance and carry energy that the sizing costs.
-     - rca16_kit takes the carry on A1 of the a21o and B of the second xor2 in every bit (test block-1.4). The ripple bench comes with build step 3. Pending as review:Q3.
+     - The bench builds the kit-gate adder from the block writer's own bit of rca16_kit, so CI reaches A1 of sg13g2_a21o_1 and B of the sum's sg13g2_xor2_1 in the bench as in the block (tests ripple-1.2 and 1.3, and block-1.4 for rca16_kit). The cell report gives the CI capacitance and carry energy of every cell whose CO follows CI beside its ratios.
    * - Q4
      - serious
      - A C V^2 source on one rising output of a positive-unate arc gives the same 14.4 fJ when rise and fall are labelled by the input edge, or when C V^2 is subtracted on a falling output too.
@@ -204,7 +204,7 @@ Three probes of the landed step-1 cells led to the second amendments: a routed b
 Review of the study amendment
 -----------------------------
 
-The review of the third amendments found S1 in the adder hook. A preview of the study on routed blocks found S9 after that review, and a review of the amended study found S10 to S14. The findings S2 to S8 concern build steps 3 and 4 and the ff corner, and come with them.
+The review of the third amendments found S1 in the adder hook. A preview of the study on routed blocks found S9 after that review, and a review of the amended study found S10 to S14. S2, S3 and S5 concern the ripple bench of build step 3 and are covered below. S4 and S6 to S8 concern make corners, the budget and build step 4, and come with them.
 
 .. list-table::
    :header-rows: 1
@@ -220,6 +220,21 @@ The review of the third amendments found S1 in the adder hook. A preview of the 
      - The RTL test asked for at least 14 hapra_mafa_1 in a routed 16-bit ``a + b + ci``, but the flow's default synthesis adds a Kogge-Stone carry map before extract_fa runs, and only 9 of the full adders found keep three live inputs.
      - The README lines and the RTL test set SYNTH_OPERATIONS_ARGS to ``-booth``, without that map, and leave SWAP_ARITH_OPERATORS unset, and the README says what the flow's default gives.
      - block/rca16.tcl writes add16_rtl with SYNTH_OPERATIONS_ARGS = -booth and without SWAP_ARITH_OPERATORS, and test block-4.3 reads the README's lines through the flow's make and finds the same settings. Test hook-1.1 maps a 16-bit ``a + b + ci`` through the flow's adder steps in Yosys with ``-booth`` and finds 16 hapra_mafa_1, each on the carry of the bit below, and test hook-1.2 finds 9 with the flow's Kogge-Stone carry map. ``make`` routes add16_rtl and fails below 14 hapra_mafa_1 (check/rtl.tcl). In ``make`` at commit e865fcd it held 16, with 4066.1 um^2 and 2.102 ns of slack, and the flow's default gave 9 in add16_rtl_prefix (``make adder-hook`` at commit fada29f). The README gives both.
+   * - S2
+     - serious
+     - The ripple bench took the slower of A = 1, B = 0 and A = 0, B = 1 and failed a chain whose CO never crosses 50%, but the CO of approximations 1 and 3 is 1 for either CI when A = 0 and B = 1, so both cells would fail at both corners.
+     - The propagate states come from the function, and a missing crossing fails only in such a state.
+     - bench/ripple.tcl takes the states of A and B in which CO equals CI from the CO expression in cells/functions.tcl. Test ripple-1.1 finds both states for the exact carry and A = 1, B = 0 alone for approximations 1 and 3, tests ripple-2.1 and 2.4 find no other state in the decks, and tests ripple-3.2, 3.3 and 4.5 fail a chain that never crosses in a propagate state. hapra_ama1_1 and hapra_ama3_1 run at tt and ss in every ``signoff run``.
+   * - S3
+     - serious
+     - The Liberty second source held the CI to CO arc within 15%, but the two edges of hapra_mafa_2 lie about 9% apart and those of the kit-gate chain 5%, so swapped edges passed, and the kit-gate figure was compared with nothing.
+     - Each edge within 15% of the Liberty with fall less rise of the same sign, and for the kit-gate chain one sg13g2_a21o_1 from A1 at the chain's slew and load, each edge within 10% with the same sign.
+     - Every ripple bench runs with ``--second``, and spec rows at tt and ss hold liberty_rise_pct and liberty_fall_pct to 15, kit_gate_rise_pct and kit_gate_fall_pct to 10, and both senses to 1. Tests ripple-6.2 and 6.7 feed the CI-falling delay in place of the rising one and fail, tests ripple-6.3 and 6.8 fail swapped edges (for the gate alone only on its sense), and tests ripple-6.5 and 6.9 put each tolerance just past and just inside on both sides. The CI capacitance and carry energy are held to the Liberty within 10% (tests ripple-6.13 and 6.14).
+   * - S5
+     - serious
+     - A project test of a delay just past 0.9 would judge signoff's own spec row.
+     - That case is dropped, and the bench's own limits keep their tests.
+     - No project test reads the 0.9 rows. The bench's own limits have cases just past them: the 15% and 10% windows (tests ripple-6.5 and 6.9), the 10% of capacitance and energy (6.13 and 6.14), the settling within 1% of vdd (3.4) and a crossing that turns back (3.6).
    * - S9
      - serious
      - A vector of a routed 16-bit block costs about 8 core-seconds at tt and 12 at ss, so 500 vectors at three corners on ten blocks need about 37 core-hours. The kit block was a sixth slower and costlier extracted than from its schematic, and a pulse that grazes 50% counted at a 2 ps step and not at 10 ps.
@@ -288,3 +303,6 @@ Misses of the project's checks
    * - block/rca16.tcl, first netlists
      - rca16_kit and hapra_library named some instances like their output wires (adderN_half), which Verilog forbids. OpenROAD read and routed them, and iverilog refused them, so the Icarus bench failed both blocks.
      - The wires take other names (adderN_p, adderN_g, adderN_half_n). Test block-1.10 looks for a wire named like an instance in rca16_kit, hapra_library and rca16_ama4_k8, and the Icarus bench passes every block.
+   * - char/characterise.tcl, screen window
+     - The screen ran the four corners of each table for 0.4 ns after the ramp plus 45 ps for each fF of load. At ss the S output of hapra_mafa_2 from A under B=0 CI=1 had not risen 0.4 ns after a fast ramp at 1 fF, because CON rises through the one-finger generate pair into the three-finger CO inverter and SN waits for it (S crossed 50% about 0.6 ns after the ramp). ``make views`` stopped on four garbled results of hapra_mafa_2 at ss and wrote no Liberty.
+     - The screen's window holds 1 ns after the ramp (test char-6.7). Every table of the drive-1 cells is unchanged by it, and their pin capacitances, taken over the screen's window, moved by under 0.5%.

@@ -100,9 +100,9 @@ CI of the third and fourth copies passes through a 0 V source, and the third cop
 
 A drive-2 cell whose ratio exceeds 0.9 on either edge at either corner stands on signoff/pending with its ratio.
 
-With `--second`, which the benches of hapra_mafa_1 and hapra_mafa_2 use, the bench adds a second source for every kind of figure. They are judged at tt only. The Liberty is that of the corner (views/lib), read at the CI slew of each edge (20 to 80%, on CI of the third copy) and at the load of the third copy's CO (the charge into CI of the fourth copy over the edge's window, divided by vdd). Its CI to CO arc is the positive-unate timing group whose `when` covers the state of the edge, and the bench fails when there is not exactly one. The gate of the kit-gate adder that drives CO, sg13g2_a21o_1, is also simulated alone in one run from A1 to X. A2 and B1 are held at their levels in the state, A1 is a straight ramp whose 20 to 80% time is the kit-gate chain's CI slew, and X carries the kit-gate chain's load, each edge with its own. The two edges of the kit-gate adder are close, so there the sense row, not the tolerance, is what catches an edge taken for the other.
+With `--second`, which every bench of signoff/hapra.toml uses, the bench adds a second source for every kind of figure, judged at tt and ss. The Liberty is that of the corner (views/lib), read at the CI slew of each edge (20 to 80%, on CI of the third copy) and at the load of the third copy's CO (the charge into CI of the fourth copy over the edge's window, divided by vdd). Its CI to CO arc is the positive-unate timing group whose `when` covers the state of the edge, and the bench fails when there is not exactly one. The gate of the kit-gate adder that drives CO, sg13g2_a21o_1, is also simulated alone in one run from A1 to X. A2 and B1 are held at their levels in the state, A1 is a straight ramp whose 20 to 80% time is the kit-gate chain's CI slew, and X carries the kit-gate chain's load, each edge with its own. The two edges of the kit-gate adder are close, so there the sense row, not the tolerance, is what catches an edge taken for the other.
 
-| figure | meaning | spec row at tt |
+| figure | meaning | spec row |
 |---|---|---|
 | liberty_rise_ps, liberty_fall_ps | cell_rise and cell_fall of the CI to CO arc | none |
 | liberty_rise_pct, liberty_fall_pct | their deviation from the per-bit delay, in percent of the bench's figure, as a magnitude | at most 15 |
