@@ -1,6 +1,6 @@
 set here [file dirname [file dirname [file normalize [info script]]]]
 source [file join $here bench energy.tcl]
-source [file join $here block rca16.tcl]
+source [file join $here study bench.tcl]
 
 namespace eval ripple {
     # four adders and a fifth as the load of the last CO, the third one measured
@@ -263,33 +263,10 @@ proc ripple::deck {adder state header data} {
 # once the signal goes on to the other side.
 proc ripple::crossings {times values level from to} {
     set found {}
-    set side 0
-    set touched {}
-    foreach t1 $times v1 $values {
-        if {$t1 < $from} {
-            set t0 $t1
-            set v0 $v1
-            continue
+    foreach time [study::crossings $times $values $level] {
+        if {$time >= $from && $time <= $to} {
+            lappend found $time
         }
-        if {$t1 > $to} break
-        if {$v1 == $level} {
-            if {$touched eq ""} {
-                set touched $t1
-            }
-        } else {
-            set now [expr {$v1 > $level ? 1 : -1}]
-            if {$side && $now != $side} {
-                if {$touched ne ""} {
-                    lappend found $touched
-                } else {
-                    lappend found [expr {$t0 + ($level - $v0) * ($t1 - $t0) / ($v1 - $v0)}]
-                }
-            }
-            set side $now
-            set touched {}
-        }
-        set t0 $t1
-        set v0 $v1
     }
     return $found
 }

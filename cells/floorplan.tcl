@@ -12,15 +12,18 @@ set recipe(mafa,1) {
     leaf inv_1 [expr {[right sum_1] + $rule(activ_space)}] -flip -as sinv -signals {IN SN}
 }
 
-set wiring(mafa,1) {
+# wiring of the exact adders, given the CO strip that takes the pin, the strip that the CI bar
+# starts right of, the CO inverter's gate that takes CON, and the S inverter's gate and strip
+proc mirror_wiring {co_strip ci_after con_gate s_gate s_strip} {
+    global rule geometry
     set space $rule(metal1_space)
     set con_pad 0.215
     pin A metal1 {*}[line r3 A]
     set b_row [line r1 B]
     pin B metal1 {*}$b_row
 
-    # CI bar at the left end of the channel: under the CON via, before the B row starts
-    set ci_left [expr {[x coinv.out] + $rule(cont)/2 + $space}]
+    # CI bar right of the CO inverter, under the CON via, before the B row starts
+    set ci_left [expr {[x $ci_after] + $rule(cont)/2 + $space}]
     set ci_right [expr {[lindex $b_row 0] - $space}]
     set ci_top [expr {$geometry(r3) - $con_pad - $space}]
     bar $ci_left [expr {$geometry(nt) + $rule(cont) + $space}] $ci_right $ci_top
@@ -32,23 +35,26 @@ set wiring(mafa,1) {
     bar $bar_left [lindex $geometry(r3_line) 0] $bar_right [expr {[lindex $geometry(p_rail_conts) 0] - 0.05 - $space}]
     bar $bar_left [expr {[lindex $geometry(n_rail_conts) 0] + $rule(cont) + $space}] $bar_right [lindex $geometry(r1_line) 1]
 
-    # CON: carry drains to the CO inverter and to the CON gate of the sum stage
-    via_stack [pad coinv.g] $geometry(r3) 0.105 $con_pad
-    metal2 [pad coinv.g] $geometry(r3) [pad coinv.g] $geometry(pu_via)
-    metal2 [pad coinv.g] $geometry(pu_via) [x sum_1.g12] $geometry(pu_via)
+    # CON: carry drains to the CO inverter and to the CON gate of the sum stage, over the pmos row
+    via_stack [pad $con_gate] $geometry(r3) 0.105 $con_pad
+    metal2 [pad $con_gate] $geometry(r3) [pad $con_gate] $geometry(pu_via)
+    metal2 [pad $con_gate] $geometry(pu_via) [x sum_1.g12] $geometry(pu_via)
     metal2 [x sum_1.g12] $geometry(r1) [x sum_1.g12] $geometry(pu_via)
 
     # SN to the S inverter
     lassign $geometry(r3_line) bottom top
-    shape metal1 [expr {[x sum_1.snb] - 0.08}] $bottom [expr {[pad sinv.g] + 0.08}] $top
+    shape metal1 [expr {[x sum_1.snb] - 0.08}] $bottom [expr {[pad $s_gate] + 0.08}] $top
 
-    pin CO metal1 {*}[strip_box [x coinv.out]]
-    pin S metal1 {*}[strip_box [x sinv.out]]
+    pin CO metal1 {*}[strip_box [x $co_strip]]
+    pin S metal1 {*}[strip_box [x $s_strip]]
 }
 
-# drive 2: the CO inverter and the CI branch in three fingers, the S inverter in two. The
-# carry keeps CON at its right end, next to the sum stage, so the metal2 that carries CON
-# from the CO inverter's via starts there
+set wiring(mafa,1) {
+    mirror_wiring coinv.out coinv.out coinv.g sinv.g sinv.out
+}
+
+# drive 2: the CO inverter and the CI branch in three fingers, the S inverter in two, in the
+# order of drive 1
 set recipe(mafa,2) {
     leaf inv_3 $margin -as coinv -signals {IN CON}
     leaf carry_3 [expr {[x coinv.supply] - [x_local carry_3 vss1]}]
@@ -57,38 +63,7 @@ set recipe(mafa,2) {
 }
 
 set wiring(mafa,2) {
-    set space $rule(metal1_space)
-    set con_pad 0.215
-    pin A metal1 {*}[line r3 A]
-    set b_row [line r1 B]
-    pin B metal1 {*}$b_row
-
-    # CI bar right of the middle CO strip, under the CON via, before the B row starts
-    set ci_left [expr {[x coinv.out2] + $rule(cont)/2 + $space}]
-    set ci_right [expr {[lindex $b_row 0] - $space}]
-    set ci_top [expr {$geometry(r3) - $con_pad - $space}]
-    bar $ci_left [expr {$geometry(nt) + $rule(cont) + $space}] $ci_right $ci_top
-    pin CI metal1 {*}[line r2 CI [expr {$ci_right - $rule(cont)}]]
-
-    # A and B bars between the sum stage's SN column and its n3 links, over and under the rows
-    set bar_left [expr {[x sum_1.sna] + 0.16 + $space}]
-    set bar_right [expr {[x sum_1.n3a] - $rule(cont)/2 - 0.05 - $space}]
-    bar $bar_left [lindex $geometry(r3_line) 0] $bar_right [expr {[lindex $geometry(p_rail_conts) 0] - 0.05 - $space}]
-    bar $bar_left [expr {[lindex $geometry(n_rail_conts) 0] + $rule(cont) + $space}] $bar_right [lindex $geometry(r1_line) 1]
-
-    # CON: metal2 from the CO inverter's via over the carry, which it meets at its pmos vias,
-    # to the CON gate of the sum stage
-    via_stack [pad coinv.g3] $geometry(r3) 0.105 $con_pad
-    metal2 [pad coinv.g3] $geometry(r3) [pad coinv.g3] $geometry(pu_via)
-    metal2 [pad coinv.g3] $geometry(pu_via) [x sum_1.g12] $geometry(pu_via)
-    metal2 [x sum_1.g12] $geometry(r1) [x sum_1.g12] $geometry(pu_via)
-
-    # SN to the S inverter
-    lassign $geometry(r3_line) bottom top
-    shape metal1 [expr {[x sum_1.snb] - 0.08}] $bottom [expr {[pad sinv.g1] + 0.08}] $top
-
-    pin CO metal1 {*}[strip_box [x coinv.out1]]
-    pin S metal1 {*}[strip_box [x sinv.out]]
+    mirror_wiring coinv.out1 coinv.out2 coinv.g3 sinv.g1 sinv.out
 }
 
 # pins of the majority leaf: A and B on their rows, the third input on its own upright pad
