@@ -782,7 +782,7 @@ The row of hapra_mafa_2 was printed by ``tclsh check/metal2.tcl build/lef/hapra_
 Routed blocks
 -------------
 
-Every built cell is placed and routed in registered 16-bit ripple-carry adders by OpenROAD-flow-scripts on its ihp-sg13g2 platform, with the platform's tracks, on a 100 by 100 um core (the README, section Blocks). hapra_library uses every cell of the library: 2 hapra_ama4_1, 2 hapra_ama3_1, 2 hapra_ama2_1, 2 hapra_ama1_1 and 4 hapra_mafa_1 in bits 0 to 11, 2 hapra_mafa_2 in bits 12 and 13, and 6 hapra_maji_1 in bits 14 and 15, where each bit is an exact full adder of three inverting majorities and two sg13g2_inv_1. It is the block of signoff's routed check, which must find every hapra cell in its GDS as now drawn and pass the kit's DRC and LVS on it. The Icarus bench found the error histogram of its routed netlist equal to the reference in all 382 bins of 10,000 pairs. With this block the six built cells pass every check of ``signoff run`` and route in a real block.
+Every built cell is placed and routed in registered 16-bit ripple-carry adders by OpenROAD-flow-scripts on its ihp-sg13g2 platform, with the platform's tracks, on a 100 by 100 um core (the README, section Blocks). hapra_library uses every cell of the library: 2 hapra_ama4_1, 2 hapra_ama3_1, 2 hapra_ama2_1, 2 hapra_ama1_1 and 4 hapra_mafa_1 in bits 0 to 11, 2 hapra_mafa_2 in bits 12 and 13, and 6 hapra_maji_1 in bits 14 and 15, where each bit is an exact full adder of three inverting majorities and two sg13g2_inv_1. It is the block of signoff's routed check, which found every hapra cell in its GDS as now drawn and passed the kit's DRC and LVS on it (9 of 9 items) in the CI run of commit 79df564. The Icarus bench found the error histogram of its routed netlist equal to the reference in all 382 bins of 10,000 pairs. With this block the six built cells pass every check of ``signoff run`` and route in a real block.
 
 .. list-table::
    :header-rows: 1
@@ -866,7 +866,7 @@ Every built cell is placed and routed in registered 16-bit ripple-carry adders b
      - 43%
      - 2.21
 
-The rows of hapra_library, with hapra_mafa_2 in it, and of rca16_exact_2 come from ``tclsh block/route.tcl`` at commit 2a52dab, the two flows at once on 2 threads each (212 s and 228 s). rca16_exact_2 is routed by ``make study`` and not in CI. The other rows come from ``make test`` in the CI run of commit 7722e57 on 2026-12-20, when hapra_library held 6 hapra_mafa_1 and no hapra_mafa_2, with signoff's verdict SIGNOFF OPEN (14 checks passed, the goal of hapra_ama2_2, which is not drawn yet, open). Those seven flows ran at once on 2 threads each, 41.8 core-minutes in 343 s. The k = 4 blocks were routed outside CI by block/route.tcl and judged by the flow's own reports and check/cells.tcl alone: rca16_ama2_k4 and rca16_ama4_k4 at commit f487344 on 4 threads each, rca16_ama3_k4 at commit e3ce91f on 4 threads, and rca16_ama1_k4 at commit 68b06a5 on 8 threads. Every block had 0 violations after detailed routing and 0 antenna violations in the flow's logs, and check/cells.tcl found each adder instance of the written netlist in the routed one with its master. The design area and utilisation are the flow's final report and include the 50 flip-flops and the buffers and hold cells that the flow adds. The slack is the flow's, at its typical corner, with the platform's sg13g2_stdcell Liberty (0.1.3) and build/lib/hapra_tt.lib. In rca16_exact the worst path runs from b_reg0 through the carry of all 16 hapra_mafa_1 to s_reg15, so the hapra cells are timed. rca16_ama4_k8 has the most slack because CO = A in approximation 4 cuts the carry chain at bit 7. The carry of approximations 1 and 3 (B | A & CI) still passes CI on when A = 1 and B = 0, so in rca16_ama1_k8 the worst path runs through all 16 bits, as in rca16_exact. The study, not this table, gives the blocks' delay and energy. Metal density was not checked on any routed block, because signoff's routed check leaves it out and the flow adds no metal fill.
+The row of rca16_exact_2 comes from ``tclsh block/route.tcl rca16_exact_2`` at commit 2a52dab on 2 threads (228 s). The row of hapra_library, with hapra_mafa_2 in it, has the area and slack of that run too, and its routing time is that of ``make test`` in the CI run of commit 79df564 (394 s on 1 thread), which routed it to the same area and slack. rca16_exact_2 is routed by ``make study`` and not in CI. The other rows come from ``make test`` in the CI run of commit 7722e57 on 2026-12-20, when hapra_library held 6 hapra_mafa_1 and no hapra_mafa_2, with signoff's verdict SIGNOFF OPEN (14 checks passed, the goal of hapra_ama2_2, which is not drawn yet, open). Those seven flows ran at once on 2 threads each, 41.8 core-minutes in 343 s. The k = 4 blocks were routed outside CI by block/route.tcl and judged by the flow's own reports and check/cells.tcl alone: rca16_ama2_k4 and rca16_ama4_k4 at commit f487344 on 4 threads each, rca16_ama3_k4 at commit e3ce91f on 4 threads, and rca16_ama1_k4 at commit 68b06a5 on 8 threads. Every block had 0 violations after detailed routing and 0 antenna violations in the flow's logs, and check/cells.tcl found each adder instance of the written netlist in the routed one with its master. The design area and utilisation are the flow's final report and include the 50 flip-flops and the buffers and hold cells that the flow adds. The slack is the flow's, at its typical corner, with the platform's sg13g2_stdcell Liberty (0.1.3) and build/lib/hapra_tt.lib. In rca16_exact the worst path runs from b_reg0 through the carry of all 16 hapra_mafa_1 to s_reg15, so the hapra cells are timed. rca16_ama4_k8 has the most slack because CO = A in approximation 4 cuts the carry chain at bit 7. The carry of approximations 1 and 3 (B | A & CI) still passes CI on when A = 1 and B = 0, so in rca16_ama1_k8 the worst path runs through all 16 bits, as in rca16_exact. The study, not this table, gives the blocks' delay and energy. Metal density was not checked on any routed block, because signoff's routed check leaves it out and the flow adds no metal fill.
 
 Width of hapra_mafa_1
 ---------------------
