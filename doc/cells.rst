@@ -368,6 +368,8 @@ The delays, ratios, CI capacitances and carry energies were printed by the rippl
 
 hapra_mafa_2 meets the 0.9 aim on both edges at both corners, with the falling edge (CON pulled up through two pmos in series) closest to it at 0.876. The sizing costs 1.78 times the CI capacitance and 1.63 times the carry energy of hapra_mafa_1, and 10 sites. A probe that edited the extracted netlist of hapra_mafa_1 (``python3 doc/probes/ripple_fingers.py``), with the wire capacitance of CI, CON and CO grown by a quarter, gave 0.94 and 1.01 at tt with every device of the CI branch and both inverters in two fingers, 0.94 and 0.81 with three pmos fingers there and two nmos fingers, and 0.78 and 0.85 with three fingers on both sides, which is the sizing drawn. The CO inverter's nmos and the CI branch's nmos took their third finger at no cost in width, because the pmos fingers set the number of gate columns. The drawn cell reads 0.81 and 0.88, because its CON and CI wiring is longer than the probe assumed. hapra_mafa_1 and hapra_ama1_1 ripple 1.24 to 1.43 times slower than the kit-gate adder. hapra_ama2_1 and hapra_ama3_1 ripple at 0.96 to 0.97 of it on the rising edge and 1.10 to 1.12 on the falling one, because their CI drives the carry stage alone (2.98 and 3.45 fF against 8.52 fF in hapra_mafa_1).
 
+In the study (doc/study.rst, ``make study`` at commit 03e4054), rca16_exact_2, a registered 16-bit adder of hapra_mafa_2, ripples from 0x0000 + 0xFFFF in 1483 ps with ci rising and 1673 ps with ci falling at tt, against 1797 and 1908 ps for rca16_kit and 2343 and 2689 ps for rca16_exact. Over 200 random vectors its mean delay is 72.7 ± 8.4 ps under rca16_exact's and 22.5 ± 8.6 ps over rca16_kit's, because a random vector rarely ripples far and the slower A and B arcs weigh more, and its mean energy is 284.7 ± 7.5 fJ over rca16_exact's, in 432 sites of adders against 272 and 448.
+
 Every bench also holds its cell's Liberty CI to CO arc, read at the chain's CI slew and load, within 15% of its per-bit delay on each edge with fall less rise of the same sign, its CI capacitance and carry energy within 10% of the Liberty's, and one sg13g2_a21o_1 simulated alone from A1 within 10% of the kit-gate adder's per-bit delay with the same sign. In the same run the largest deviations were 6.41% (Liberty arc, hapra_mafa_1, rising, tt), 7.78% (CI capacitance, hapra_ama1_1, tt), 0.61% (carry energy) and 2.73% (sg13g2_a21o_1 alone, falling, tt).
 
 Derivation from the mirror adder

@@ -247,7 +247,7 @@ Both runs also take the longest ripples of every block and, at tt, these second 
 
 The vector 0x8000 + 0 to 0x7FFF + 1 of rca16_exact, whose s[15] falls and rises again, is run beside them, and the study fails when it has no delay. Energy times delay squared from one mean pair is held to a hand figure in test study-8.1.
 
-The run of `make study` at commit fedfb84, which wrote doc/study.rst, simulated 4456 runs in 470.7 core-minutes (3565 s on 8 workers) after about 15 minutes of characterisation and routing.
+The run of `make study` at commit 03e4054, which wrote doc/study.rst, simulated 2429 runs in 366.3 core-minutes (3707 s on 6 workers, beside a CI run on the other 2 cores) and read the other 2457 from the waves of the run at commit fedfb84, after about 40 minutes of characterisation and of routing thirteen blocks.
 
 Each run keeps its folder under build/study/CORNER/BLOCK/VECTOR with its deck, log and waves. A later run whose deck is unchanged (the deck names the digests of every netlist it includes, of the kit's model and OSDI files and of the ngspice version) reads the kept waves instead of simulating again, so after a change to the statistics or the report `make study` simulates nothing, although it still characterises the cells and routes the blocks first. A kept run whose log does not end with ngspice's own last line, or whose figures cannot be read, is simulated again. The report is written only when every check of the study passes. The study prints its runs and their time in core-minutes. A failed ngspice run, a missing, empty or garbled wave file or end value, a run that ends short of the window, an unsettled net, a ripple past the window, a garbled SPEF, pair or histogram, a block that is not routed and a second source past its limit make the study exit non-zero.
 
