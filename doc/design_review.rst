@@ -39,7 +39,7 @@ Findings of the design review
      - serious
      - The first CI plan took 64 to 72 minutes on 8 cores and up to 199 on 2.
      - Only hapra_library and the CI study blocks are routed, Icarus runs on structural netlists, the CI study has 20 vectors at tt, and signoff runs beside the study.
-     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. With six cells and seven routed blocks the CI run of commit 7722e57 printed 951 s on 8 cores: characterisation 210 s (27.5 core-minutes), routing 343 s (41.8 core-minutes, seven flows on 2 threads each), pin access 176 s on 8 threads (about 23 core-minutes), and the Icarus bench 43.7 s for the eleven structural netlists and 4.7 s for the routed hapra_library. The study is timed in CI: on a clean clone of commit fe4f7ae confined to 2 cores with ``taskset -c 0,1`` and an empty HOME, while ``make study`` ran on the other six, ``make test`` took 2797 s and passed. Of that, the characterisation took 527 s (17.4 core-minutes), the routing of seven blocks 962 s (32.0 core-minutes), the pin-access run 568 s on 2 threads, the Icarus bench 48 s, and the CI study 557 s (137 runs, 18.4 core-minutes) beside ``signoff run``. With add16_rtl routed as an eighth block, the CI run of commit 14666c8 printed 975 s on 8 cores (routing 363 s, 42.8 core-minutes, one thread a flow), and the same commit confined to 2 cores with ``taskset -c 0,1`` printed 3402 s, within the 60 minutes with 198 s to spare. Of that, the routing took 1238 s (40.7 core-minutes) and the CI study 710 s (23.4 core-minutes). With hapra_mafa_2 and its ripple benches, the CI run of commit 79df564 printed 1658 s on 8 cores: characterisation 342 s (45.1 core-minutes, beside a ripple probe on one core), routing of eight blocks 429 s (50.2 core-minutes), pin access of seven cells 341 s on 8 threads, and signoff's spec check 313 s beside the Icarus bench and the CI study. Pending as review:R5 until the 2-core run is measured and within 60 minutes.
+     - CI prints the time of ``make test`` and the cores it had: 359 s on 8 cores for commit cac4c7f. Of that, the pin-access run of the four built cells, which the plan's budget leaves out, took 138 s on 8 threads (about 18 core-minutes), and the characterisation 119 s (15.5 core-minutes). The CI run of commit f487344 printed 848 s on 8 cores. Of that, the characterisation took 183 s (23.5 core-minutes), the routing of hapra_library and the four CI study blocks 342 s (32.7 core-minutes, five flows at once on 2 threads each), the pin-access run 142 s on 8 threads (about 19 core-minutes), and the Icarus bench 31 s for the seven structural netlists and 5 s for the routed hapra_library, while ``signoff run`` ran beside it. With six cells and seven routed blocks the CI run of commit 7722e57 printed 951 s on 8 cores: characterisation 210 s (27.5 core-minutes), routing 343 s (41.8 core-minutes, seven flows on 2 threads each), pin access 176 s on 8 threads (about 23 core-minutes), and the Icarus bench 43.7 s for the eleven structural netlists and 4.7 s for the routed hapra_library. The study is timed in CI: on a clean clone of commit fe4f7ae confined to 2 cores with ``taskset -c 0,1`` and an empty HOME, while ``make study`` ran on the other six, ``make test`` took 2797 s and passed. Of that, the characterisation took 527 s (17.4 core-minutes), the routing of seven blocks 962 s (32.0 core-minutes), the pin-access run 568 s on 2 threads, the Icarus bench 48 s, and the CI study 557 s (137 runs, 18.4 core-minutes) beside ``signoff run``. With add16_rtl routed as an eighth block, the CI run of commit 14666c8 printed 975 s on 8 cores (routing 363 s, 42.8 core-minutes, one thread a flow), and the same commit confined to 2 cores with ``taskset -c 0,1`` printed 3402 s, within the 60 minutes with 198 s to spare. Of that, the routing took 1238 s (40.7 core-minutes) and the CI study 710 s (23.4 core-minutes). With hapra_mafa_2 and its ripple benches, the CI run of commit 79df564 printed 1658 s on 8 cores: characterisation 342 s (45.1 core-minutes, beside a ripple probe on one core), routing of eight blocks 429 s (50.2 core-minutes), pin access of seven cells 341 s on 8 threads, and signoff's spec check 313 s beside the Icarus bench and the CI study. A clean clone of commit aa5910a confined to 2 cores with ``taskset -c 0,1``, beside ``make study`` on the other six, took 5873 s: characterisation 1363 s (45.1 core-minutes), routing 1455 s (48.1 core-minutes), pin access 1422 s on 2 threads, and signoff's arcs and spec checks 1043 and 1307 s. That run failed on the fault mafa_carry_cut, whose patch no longer applied after the exact adders' wiring became one proc, and the patch was rewritten for it. The 60 minutes on 2 cores are not met, and the row review:R5 stands on signoff/pending with these figures.
    * - R6
      - serious
      - With an empty HOME no .spiceinit is read and the kit's models fail to load. The kit's own .spiceinit finds the OSDI files through $PDK, which names another kit on these machines.
